@@ -7,24 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -50 60 -50 {}
-L 4 60 -50 60 50 {}
-L 4 60 50 -60 50 {}
-L 4 -60 50 -60 -50 {}
-L 4 -80 -30 -60 -30 {}
-L 4 -80 -10 -60 -10 {}
-L 4 60 -30 80 -30 {}
-L 4 60 -10 80 -10 {}
-L 4 0 50 0 70 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=INA dir=in}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=INB dir=in}
-B 5 77.5 -32.5 82.5 -27.5 {name=AVGA dir=out}
-B 5 77.5 -12.5 82.5 -7.5 {name=AVGB dir=out}
-B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout}
-T {@symname} 0 20 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -70 0 0 0.2 0.2 {hcenter=true}
-T {INA} -55 -36 0 0 0.15 0.15 {}
-T {INB} -55 -16 0 0 0.15 0.15 {}
-T {AVGA} 55 -36 0 1 0.15 0.15 {}
-T {AVGB} 55 -16 0 1 0.15 0.15 {}
-T {VSS} 4 40 0 0 0.15 0.15 {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -20 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=INA dir=in}
+T {INA} -75 -6 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=INB dir=in}
+T {INB} -75 14 0 0 0.15 0.15 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=AVGA dir=out}
+T {AVGA} 75 -6 0 1 0.15 0.15 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=AVGB dir=out}
+T {AVGB} 75 14 0 1 0.15 0.15 {}
+L 4 0 80 0 100 {}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {VSS} 4 94 0 0 0.15 0.15 {}
+T {@symname} 0 40 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -35 0 0 0.2 0.2 {}
