@@ -69,9 +69,12 @@ def _own_setup(root, args):
     folder.mkdir(parents=True, exist_ok=True)
 
     header = folder / "header.spice"
-    with open(header, "w") as out:
-        result = subprocess.run([str(root / "scripts" / "corner_header.sh"), args.process, args.temp, args.vdd],
-                                stdout=out, stderr=subprocess.PIPE, text=True)
+    try:
+        with open(header, "w") as out:
+            result = subprocess.run([str(root / "scripts" / "corner_header.sh"), args.process, args.temp, args.vdd],
+                                    stdout=out, stderr=subprocess.PIPE, text=True)
+    except OSError as error:
+        raise SimulationError(f"cannot run corner_header.sh: {error}") from error
     if result.returncode != 0:
         raise SimulationError(f"corner_header.sh failed: {result.stderr.strip()}")
 

@@ -61,21 +61,28 @@ CORE_WIRES = [(net + h, "8f" if net in ("GN", "GP") else "4f" if net == "S" else
 # WELL DIODES
 # areas in um2 and perimeters in um, from the planned wells of the drawn core
 # The kit's combined models have no ps2nw diode, so ps2dn stands in for n-well to substrate.
+# Each junction is split into units of at most 100 um2: one large kit diode on a DTMOS gate
+# stalls the power-up transient in ngspice.
+UNIT_AREA = 100
+
+
 def well(name, model, anode, cathode, area, perimeter, reason):
-    return (name, "diode", f"model={model} area={area} perim={perimeter} spiceprefix=X",
-            {"d0": anode, "d1": cathode}, reason)
+    units = -(-area // UNIT_AREA)
+    return [(f"{name}_{i}", "diode",
+             f"model={model} area={area / units:.4g} perim={perimeter / units:.4g} spiceprefix=X",
+             {"d0": anode, "d1": cathode}, reason if i == 0 else "") for i in range(units)]
 
 
 WELLS = [
-    well("DPWA", "model__parasitic__diode_pw2dn", "GNA", "VDD", 900, 130,
+    *well("DPWA", "model__parasitic__diode_pw2dn", "GNA", "VDD", 900, 130,
          "p-well of M1A M2A M3A, 30 x 30 um in the deep n-well"),
-    well("DPWB", "model__parasitic__diode_pw2dn", "GNB", "VDD", 900, 130,
+    *well("DPWB", "model__parasitic__diode_pw2dn", "GNB", "VDD", 900, 130,
          "p-well of M1B M2B M3B"),
-    well("DNWA", "model__parasitic__diode_ps2dn", "VSS", "GPA", 3600, 250,
+    *well("DNWA", "model__parasitic__diode_ps2dn", "VSS", "GPA", 3600, 250,
          "n-well of M4A M5A M6A, 60 x 60 um, ps2dn for ps2nw"),
-    well("DNWB", "model__parasitic__diode_ps2dn", "VSS", "GPB", 3600, 250,
+    *well("DNWB", "model__parasitic__diode_ps2dn", "VSS", "GPB", 3600, 250,
          "n-well of M4B M5B M6B"),
-    well("DDN", "model__parasitic__diode_ps2dn", "VSS", "VDD", 3000, 220,
+    *well("DDN", "model__parasitic__diode_ps2dn", "VSS", "VDD", 3000, 220,
          "deep n-well around both p-wells and M7"),
 ]
 WELL_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("GNA", "inout"), ("GNB", "inout"),
@@ -108,11 +115,11 @@ TESTMUX = [
         "DTMOS, halves R_on at mid-rail"),
     fet("MTN", "nfet_01v8_lvt", 60, 0.15, 6, "TY", "TEST", "Y", "TEST", "same as MSN"),
     fet("MTP", "pfet_01v8_lvt", 60, 0.35, 6, "TY", "TESTB", "Y", "TESTB", "same as MSP"),
-    well("DPWS", "model__parasitic__diode_pw2dn", "TESTB", "VDD", 40, 26, "p-well of MSN in deep n-well"),
-    well("DPWT", "model__parasitic__diode_pw2dn", "TEST", "VDD", 40, 26, "p-well of MTN"),
-    well("DNWS", "model__parasitic__diode_ps2dn", "VSS", "TEST", 60, 32, "n-well of MSP, ps2dn for ps2nw"),
-    well("DNWT", "model__parasitic__diode_ps2dn", "VSS", "TESTB", 60, 32, "n-well of MTP"),
-    well("DDNT", "model__parasitic__diode_ps2dn", "VSS", "VDD", 150, 50, "deep n-well of MSN and MTN"),
+    *well("DPWS", "model__parasitic__diode_pw2dn", "TESTB", "VDD", 40, 26, "p-well of MSN in deep n-well"),
+    *well("DPWT", "model__parasitic__diode_pw2dn", "TEST", "VDD", 40, 26, "p-well of MTN"),
+    *well("DNWS", "model__parasitic__diode_ps2dn", "VSS", "TEST", 60, 32, "n-well of MSP, ps2dn for ps2nw"),
+    *well("DNWT", "model__parasitic__diode_ps2dn", "VSS", "TESTB", 60, 32, "n-well of MTP"),
+    *well("DDNT", "model__parasitic__diode_ps2dn", "VSS", "VDD", 150, 50, "deep n-well of MSN and MTN"),
 ]
 TESTMUX_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("TEST", "in"), ("SIG", "in"), ("TY", "in"), ("Y", "out")]
 TESTMUX_WIRES = [("TESTB", "3f"), ("Y", "10f")]

@@ -24,7 +24,7 @@ let vbn_v = v(vbn)
 echo "source_na = $&source_na"
 echo "sink_na = $&sink_na"
 echo "supply_na = $&supply_na"
-echo "vsg_ref_v = $&vbp_v"
+echo "vbp_v = $&vbp_v"
 echo "vbn_v = $&vbn_v"
 .endc
 .end

@@ -1,0 +1,33 @@
+* powerdetect bench fixture
+* The deck supplies inp_src, inn_src, thr_src, test_src and ty_src.
+
+* SETTINGS
+* ngspice stalls in the power-up ramp on the series resistance of the well diodes. 100 fF on
+* every node, internal ones too, lets it through and is small beside the loads of a 10 nA circuit.
+.option cshunt=1e-13
+.param thr_offset=4m
+.param vcm_offset=0
+.param vcm={vdd / 2 + vcm_offset}
+.param ramp=10u
+
+XDUT vdd 0 inp inn vcm thr iref test ty flag pd_detector
+
+* SUPPLY AND REFERENCES
+Vvdd vdd 0 PWL(0 0 {ramp} {vdd})
+Vvcm vcm_src 0 PWL(0 0 {ramp} {vcm})
+Rvcm vcm_src vcm 100k
+Rthr thr_src thr 100k
+Iref iref 0 PWL(0 0 {ramp} 10n)
+Rref iref 0 1G
+
+* FRONT END
+Rinp inp_src inp 50k
+Cinp inp 0 1p
+Rinn inn_src inn 50k
+Cinn inn 0 1p
+
+* TEST MODE
+Rtest test_src test 10k
+
+* LOAD
+Cflag flag 0 20f

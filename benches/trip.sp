@@ -1,0 +1,37 @@
+powerdetect trip amplitude on a slow amplitude ramp
+.include spice/pd_detector.spice
+.include benches/fixture.spice
+
+* AMPLITUDE RAMP
+.param frequency=5k
+.param start_peak=25m
+.param rate=1.5
+.param settle=3m
+Bpeak peak 0 V = {start_peak} + {rate} * max(time - {settle}, 0)
+Binp inp_src 0 V = v(vcm_src) + 0.5 * v(peak) * sin(6.283185307 * {frequency} * time)
+Binn inn_src 0 V = v(vcm_src) - 0.5 * v(peak) * sin(6.283185307 * {frequency} * time)
+Vthr thr_src 0 PWL(0 0 {ramp} {vcm + thr_offset})
+Vtest test_src 0 0
+Vty ty_src 0 PWL(0 0 {ramp} {vcm})
+Rty ty_src ty 1MEG
+
+.control
+set num_threads=1
+save v(flag) v(peak) v(vdd)
+tran 4u 48m 0 4u
+
+* TRIP
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran trip_time when v(flag)=$&half rise=1 from=3m
+meas tran trip_v find v(peak) at=$&trip_time
+let trip_mv = 1e3 * trip_v
+echo "trip_mv = $&trip_mv"
+
+* RISING EDGES DURING THE RAMP
+let high = v(flag) gt half
+let count = length(high)
+let rising = high[1,count - 1] gt high[0,count - 2]
+let flag_edges = mean(rising) * (count - 1)
+echo "flag_edges = $&flag_edges"
+.endc
+.end
