@@ -2,10 +2,7 @@
 * The deck supplies inp_src, inn_src, thr_src, test_src and ty_src.
 
 * SETTINGS
-* ngspice stalls in the power-up ramp on the series resistance of the well diodes. 100 fF on
-* every node, internal ones too, lets it through and is small beside the loads of a 10 nA circuit.
-.option cshunt=1e-13
-.param thr_offset=4m
+.param thr_offset=3.7m
 .param vcm_offset=0
 .param vcm={vdd / 2 + vcm_offset}
 .param ramp=10u

@@ -12,6 +12,7 @@ PINS = {
     "nfet_01v8_lvt": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pfet_01v8_lvt": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     "diode": {"d1": (0, -30), "d0": (0, 30)},
+    "devices/diode": {"p": (0, -30), "m": (0, 30)},
     "res_xhigh_po": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
     "cap_mim_m3_1": {"c0": (0, -30), "c1": (0, 30)},
     "capa": {"p": (0, -30), "m": (0, 30)},
@@ -61,29 +62,36 @@ CORE_WIRES = [(net + h, "8f" if net in ("GN", "GP") else "4f" if net == "S" else
 # WELL DIODES
 # areas in um2 and perimeters in um, from the planned wells of the drawn core
 # The kit's combined models have no ps2nw diode, so ps2dn stands in for n-well to substrate.
-# Each junction is split into units of at most 100 um2: one large kit diode on a DTMOS gate
-# stalls the power-up transient in ngspice.
-UNIT_AREA = 100
-
-
 def well(name, model, anode, cathode, area, perimeter, reason):
-    units = -(-area // UNIT_AREA)
-    return [(f"{name}_{i}", "diode",
-             f"model={model} area={area / units:.4g} perim={perimeter / units:.4g} spiceprefix=X",
-             {"d0": anode, "d1": cathode}, reason if i == 0 else "") for i in range(units)]
+    return [(name, "diode", f"model={model} area={area} perim={perimeter} spiceprefix=X",
+             {"d0": anode, "d1": cathode}, reason)]
 
+
+# The kit's pw2dn puts its series resistance on the anode, here the floating p-well of a DTMOS
+# pair. ngspice 45 then settles the p-well tens of mV from its true value or stalls at power-up,
+# so the p-well junctions use PWELL_MODEL below: the kit's pw2dn card without rs and ikr.
+def pwell(name, anode, cathode, area, perimeter, reason):
+    return [(name, "devices/diode", f'model=pd_pw2dn area="{area} pj={perimeter}"',
+             {"p": anode, "m": cathode}, reason)]
+
+
+PWELL_MODEL = """.model pd_pw2dn d level=3 tlevc=1 area=1e12
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 ik={2.08e-009/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=3.0 tref=30
++ gap1=0.000473 gap2=1110"""
 
 WELLS = [
-    *well("DPWA", "model__parasitic__diode_pw2dn", "GNA", "VDD", 900, 130,
-         "p-well of M1A M2A M3A, 30 x 30 um in the deep n-well"),
-    *well("DPWB", "model__parasitic__diode_pw2dn", "GNB", "VDD", 900, 130,
-         "p-well of M1B M2B M3B"),
+    *pwell("DPWA", "GNA", "VDD", 900, 130, "p-well of M1A M2A M3A, 30 x 30 um in the deep n-well"),
+    *pwell("DPWB", "GNB", "VDD", 900, 130, "p-well of M1B M2B M3B"),
     *well("DNWA", "model__parasitic__diode_ps2dn", "VSS", "GPA", 3600, 250,
-         "n-well of M4A M5A M6A, 60 x 60 um, ps2dn for ps2nw"),
+          "n-well of M4A M5A M6A, 60 x 60 um, ps2dn for ps2nw"),
     *well("DNWB", "model__parasitic__diode_ps2dn", "VSS", "GPB", 3600, 250,
-         "n-well of M4B M5B M6B"),
+          "n-well of M4B M5B M6B"),
     *well("DDN", "model__parasitic__diode_ps2dn", "VSS", "VDD", 3000, 220,
-         "deep n-well around both p-wells and M7"),
+          "deep n-well around both p-wells and M7"),
 ]
 WELL_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("GNA", "inout"), ("GNB", "inout"),
               ("GPA", "inout"), ("GPB", "inout")]
@@ -113,13 +121,8 @@ TESTMUX = [
         "DTMOS in its own p-well: R_on below 90 kohm at ss 0.54 V 0 C"),
     fet("MSP", "pfet_01v8_lvt", 72, 0.35, 8, "SIG", "TEST", "Y", "TEST",
         "DTMOS, halves R_on at mid-rail"),
-    fet("MTN", "nfet_01v8_lvt", 60, 0.15, 6, "TY", "TEST", "Y", "TEST", "same as MSN"),
-    fet("MTP", "pfet_01v8_lvt", 60, 0.35, 6, "TY", "TESTB", "Y", "TESTB", "same as MSP"),
-    *well("DPWS", "model__parasitic__diode_pw2dn", "TESTB", "VDD", 40, 26, "p-well of MSN in deep n-well"),
-    *well("DPWT", "model__parasitic__diode_pw2dn", "TEST", "VDD", 40, 26, "p-well of MTN"),
-    *well("DNWS", "model__parasitic__diode_ps2dn", "VSS", "TEST", 60, 32, "n-well of MSP, ps2dn for ps2nw"),
-    *well("DNWT", "model__parasitic__diode_ps2dn", "VSS", "TESTB", 60, 32, "n-well of MTP"),
-    *well("DDNT", "model__parasitic__diode_ps2dn", "VSS", "VDD", 150, 50, "deep n-well of MSN and MTN"),
+    fet("MTN", "nfet_01v8_lvt", 72, 0.15, 8, "TY", "TEST", "Y", "TEST", "same as MSN"),
+    fet("MTP", "pfet_01v8_lvt", 72, 0.35, 8, "TY", "TESTB", "Y", "TESTB", "same as MSP"),
 ]
 TESTMUX_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("TEST", "in"), ("SIG", "in"), ("TY", "in"), ("Y", "out")]
 TESTMUX_WIRES = [("TESTB", "3f"), ("Y", "10f")]
@@ -147,7 +150,7 @@ AVERAGER_WIRES = [("AVGA", "10f"), ("AVGB", "10f")]
 
 CELLS = {
     "pd_mult_core": (CORE_PORTS, CORE, CORE_WIRES, 10),
-    "pd_mult_wells": (WELL_PORTS, WELLS, [], 5),
+    "pd_mult_wells": (WELL_PORTS, WELLS, [], 5, PWELL_MODEL),
     "pd_bias": (BIAS_PORTS, BIAS, BIAS_WIRES, 5),
     "pd_testmux": (TESTMUX_PORTS, TESTMUX, TESTMUX_WIRES, 6),
     "pd_averager": (AVERAGER_PORTS, AVERAGER, AVERAGER_WIRES, 14),
@@ -165,12 +168,16 @@ def port_lines(ports):
         for i, (name, direction) in enumerate(ports))
 
 
-def schematic(ports, devices, wires, columns):
+def schematic(ports, devices, wires, columns, code=""):
     text = [HEADER, NOTE, port_lines(ports)]
+    if code:
+        code = code.replace("{", "\\{").replace("}", "\\}")
+        text.append(f'C {{devices/code_shown.sym}} -400 -500 0 0 {{name=MODELS only_toplevel=false value="{code}"}}\n')
     index = 0
     for number, (name, symbol_name, parameters, nets, reason) in enumerate(devices):
         x, y = 200 * (number % columns), 400 * (number // columns)
-        text.append(f"C {{sky130_fd_pr/{symbol_name}.sym}} {x} {y} 0 0 {{name={name} {parameters}}}\n")
+        path = symbol_name if "/" in symbol_name else f"sky130_fd_pr/{symbol_name}"
+        text.append(f"C {{{path}.sym}} {x} {y} 0 0 {{name={name} {parameters}}}\n")
         for pin, (dx, dy) in PINS[symbol_name].items():
             index += 1
             text.append(label(x + dx, y + dy, nets[pin], index))
@@ -224,8 +231,8 @@ def symbol(ports):
 def main(names):
     folder = Path(__file__).resolve().parent.parent / "xschem"
     for name in names or CELLS:
-        ports, devices, wires, columns = CELLS[name]
-        (folder / f"{name}.sch").write_text(schematic(ports, devices, wires, columns))
+        ports, devices, wires, columns, *code = CELLS[name]
+        (folder / f"{name}.sch").write_text(schematic(ports, devices, wires, columns, *code))
         (folder / f"{name}.sym").write_text(symbol(ports))
 
 
