@@ -2,14 +2,18 @@ powerdetect DC trip of each input polarity, release and hysteresis
 .include spice/pd_detector.spice
 .include benches/fixture.spice
 
+* VCM LAW
+.param vcm_offset=0
+Vvcm_offset vcm_src vcm_mid {vcm_offset}
+
 * DIFFERENTIAL DC INPUT X
 * Each polarity ramps up past the window at 1 mV/ms, back to zero and holds there.
 Vx x 0 PWL(0 0 2m 0 2.01m 10m 72m 80m 152m 0 157m 0 157.01m -10m 227m -80m 307m 0 312m 0)
 Binp inp_src 0 V = v(vcm_src) + 0.5 * v(x)
 Binn inn_src 0 V = v(vcm_src) - 0.5 * v(x)
-Vthr thr_src 0 PWL(0 0 {ramp} {vcm + thr_offset})
+Vthr thr_src vcm_src {thr_offset}
 Vtest test_src 0 0
-Vty ty_src 0 PWL(0 0 {ramp} {vcm})
+Vty ty_src vcm_src 0
 Rty ty_src ty 1MEG
 Bdiff diff 0 V = v(xdut.avgb) - v(xdut.avga)
 
@@ -33,7 +37,7 @@ let hysteresis_max_mv = -1e3
 * POSITIVE POLARITY
 meas tran pos_rise when v(flag)=$&half rise=1 from=2m to=152m
 meas tran pos_fall when v(flag)=$&half fall=1 from=2m to=157m
-meas tran pos_end find v(flag) at=157m
+meas tran pos_end find v(flag) at=156.9m
 if pos_end > low
   let released = 0
 end
@@ -54,7 +58,7 @@ end
 * NEGATIVE POLARITY
 meas tran neg_rise when v(flag)=$&half rise=1 from=157m to=307m
 meas tran neg_fall when v(flag)=$&half fall=1 from=157m to=312m
-meas tran neg_end find v(flag) at=312m
+meas tran neg_end find v(flag) at=311.9m
 if neg_end > low
   let released = 0
 end

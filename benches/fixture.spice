@@ -1,17 +1,15 @@
 * powerdetect bench fixture
-* The deck supplies inp_src, inn_src, thr_src, test_src and ty_src.
+* The deck supplies vcm_src from vcm_mid, and inp_src, inn_src, thr_src, test_src and ty_src.
 
 * SETTINGS
 .param thr_offset=3.7m
-.param vcm_offset=0
-.param vcm={vdd / 2 + vcm_offset}
 .param ramp=10u
 
 XDUT vdd 0 inp inn vcm thr iref test ty flag pd_detector
 
 * SUPPLY AND REFERENCES
 Vvdd vdd 0 PWL(0 0 {ramp} {vdd})
-Vvcm vcm_src 0 PWL(0 0 {ramp} {vcm})
+Vvcm vcm_mid 0 PWL(0 0 {ramp} {vdd / 2})
 Rvcm vcm_src vcm 100k
 Rthr thr_src thr 100k
 Iref iref 0 PWL(0 0 {ramp} 10n)

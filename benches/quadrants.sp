@@ -2,7 +2,10 @@ powerdetect test mode, product sign in four quadrants and hysteresis
 .include spice/pd_detector.spice
 .include benches/fixture.spice
 
-.param thr_offset=0
+* VCM LAW
+.param vcm_offset=0
+Vvcm_offset vcm_src vcm_mid {vcm_offset}
+
 .param edge=100n
 
 * QUADRANTS ++ +- -+ -- FOR 2 MS EACH, THEN ++ AGAIN

@@ -2,14 +2,18 @@ powerdetect response to amplitude steps, quiet level and power
 .include spice/pd_detector.spice
 .include benches/fixture.spice
 
+* VCM LAW
+.param vcm_offset=0
+Vvcm_offset vcm_src vcm_mid {vcm_offset}
+
 * AMPLITUDE STEPS
 * Steps fall on zero crossings of the 5 kHz sine.
 Vpeak peak 0 PWL(0 20m 2.1m 20m 2.1001m 100m 5.1m 100m 5.1001m 20m)
 Binp inp_src 0 V = v(vcm_src) + 0.5 * v(peak) * sin(6.283185307 * 5k * time)
 Binn inn_src 0 V = v(vcm_src) - 0.5 * v(peak) * sin(6.283185307 * 5k * time)
-Vthr thr_src 0 PWL(0 0 {ramp} {vcm + thr_offset})
+Vthr thr_src vcm_src {thr_offset}
 Vtest test_src 0 0
-Vty ty_src 0 PWL(0 0 {ramp} {vcm})
+Vty ty_src vcm_src 0
 Rty ty_src ty 1MEG
 
 .control

@@ -2,6 +2,10 @@ powerdetect trip amplitude on a slow amplitude ramp
 .include spice/pd_detector.spice
 .include benches/fixture.spice
 
+* VCM LAW
+.param vcm_offset=0
+Vvcm_offset vcm_src vcm_mid {vcm_offset}
+
 * AMPLITUDE RAMP
 .param frequency=5k
 .param start_peak=25m
@@ -10,9 +14,9 @@ powerdetect trip amplitude on a slow amplitude ramp
 Bpeak peak 0 V = {start_peak} + {rate} * max(time - {settle}, 0)
 Binp inp_src 0 V = v(vcm_src) + 0.5 * v(peak) * sin(6.283185307 * {frequency} * time)
 Binn inn_src 0 V = v(vcm_src) - 0.5 * v(peak) * sin(6.283185307 * {frequency} * time)
-Vthr thr_src 0 PWL(0 0 {ramp} {vcm + thr_offset})
+Vthr thr_src vcm_src {thr_offset}
 Vtest test_src 0 0
-Vty ty_src 0 PWL(0 0 {ramp} {vcm})
+Vty ty_src vcm_src 0
 Rty ty_src ty 1MEG
 
 .control
