@@ -1,0 +1,115 @@
+Design notes
+============
+
+These notes keep each design failure met on the way, its cause and its fix. Figures name the run
+that made them. All of them come from the schematic (no layout is drawn yet).
+
+Core sizing sweeps (R1, R5)
+---------------------------
+
+Before the whole detector ran, we swept the DTMOS pairs and the output diode M7 at DC with ideal
+10 nA sources and VCM at VDD/2, at ss 0.54 V 0 C, tt 0.60 V 27 C and ff 0.66 V 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K, half A / half B (1/V)
+     - OUT (V)
+     - Smallest headroom
+   * - ss 0.54 V 0 C
+     - 8.4 / 8.9
+     - 0.36
+     - VDD - GN 90 mV, GP 80 mV, M3 V_DS 0.13 V
+   * - tt 0.60 V 27 C
+     - 7.7 / 8.3
+     - 0.46
+     -
+   * - ff 0.66 V 70 C
+     - 6.1 / 6.8
+     - 0.54
+     -
+
+The DTMOS diode drop at 5 nA and W/L = 1 was 0.315, 0.271 and 0.213 V for nfet_01v8_lvt and
+0.302, 0.189 and 0.060 V for pfet_01v8_lvt at the same three corners.
+
+- A pfet M7 sized for 2U_T of M3 headroom at ss 0 C sat at 60 mV of V_SG at ff 70 C, well inside
+  its zero-bias region, so K would have collapsed there (R1). M7 is the nfet_01v8_lvt DTMOS diode
+  from VDD (W/L 76/4), whose spread is half that of the pfet. It keeps V_GS near 4U_T at ff 70 C.
+- M3 is two W/L 20/1 devices in series and M6 is five times M4, which lowers the shared source node
+  so M3 keeps 0.13 V at ss 0 C.
+- The pairs are the smallest W/L that meet the per-side headroom (200 for the NMOS, 300 for the
+  PMOS). A wider PMOS pair would raise its zero-bias current at ff 70 C and lower the input
+  resistance (R5). 5 kHz and 20 kHz gave the same K.
+- M7 is an NMOS with its body on VDD, so OUTA and OUTB carry no well junction of their own and
+  pd_mult_wells has no OUTA and OUTB ports.
+
+Well junction diodes in ngspice
+-------------------------------
+
+- The combined models of the PDK contain no ps2nw diode. The n-well to substrate junctions of the
+  PMOS pairs use ps2dn, the nearest junction that the models carry.
+- With the PDK's pw2dn on the p-wells of M1 to M3, the first whole-detector runs stalled in the
+  power-up ramp ("timestep too small") or, when they ran, left GNA near 0 V and OUTA near VDD.
+  A single pw2dn of 100 um2 fed by 10 nA at its anode reported 36 nA of reverse current at 0.6 V
+  in an operating point, where its own model gives under 1 pA. The cause is the series resistance
+  that the model places on the anode, here the floating p-well of a DTMOS pair. The same diode
+  with its anode on a driven net behaves. Splitting it into small units, gmin, cshunt and the
+  KLU solver only moved the failure.
+- Fix: the two p-well junctions use pd_pw2dn, a copy of the PDK's pw2dn card without rs and ikr,
+  placed inside pd_mult_wells. The n-well and deep n-well junctions keep the PDK's ps2dn, whose
+  anode is on VSS. The open item stands in signoff/pending until the PDK's own card runs.
+- The DTMOS test gates first carried their own PDK well diodes. On TESTB they drew 1.2 uA from the
+  TEST inverter at tt 0.60 V 27 C, by the same fault. Their wells are driven by TEST and TESTB,
+  so we left those junctions out.
+
+Test gates (R6)
+---------------
+
+- Plain lvt gates with the body on the rails, NMOS W/L 40/0.15, had an R_on of 7.0 Mohm at
+  ss 0.54 V 0 C (``make block BENCH=testmux CORNER=ss VDD=0.54 TEMP=0``), against 90 kohm
+  needed. At mid-rail the NMOS has V_GS = 0.27 V and a reverse body bias of 0.27 V.
+- Fix: both devices of each gate are DTMOS (body on gate, NMOS in its own p-well). With W = 72 um
+  the SIG gate has 81 kohm at ss 0.54 V 0 C, 2.8 kohm at tt and 0.6 kohm at ff 0.66 V 70 C.
+- The forward-biased wells of the selected gate pass 0.2 nA into INP at tt and 22 nA at
+  ff 0.66 V 70 C. Into the 50 kohm source that is a DC shift of about 1 mV on INP, which the
+  square law turns into a negligible term, and it raises the supply current only at the hot
+  corner.
+
+Averager
+--------
+
+- res_xhigh_po carries no corner spread in this PDK (res high and low give the same 2000 ohm/sq)
+  and loses its temperature coefficient in ngspice. The time constant came out 0.297 ms at tt,
+  ss 0 C and ff 70 C (``make block BENCH=averager``).
+- ``.noise`` gives 0.17 uV total at AVGA, so the resistor body is silent there. By hand the
+  thermal noise of 15 Mohm on 20 pF is kT/C, about 14 uV rms per side at 27 C. That is a
+  hundred times below the hysteresis, so FLAG cannot toggle on it.
+- The operating point of every segment is sane (AVGA within 0.1 uV of INA), because each of the
+  ten 1.5 Mohm segments holds almost no voltage.
+
+Comparator
+----------
+
+- A cross-coupled load set near latching gives hysteresis that load mismatch swamps. The
+  hysteresis is a 1/96 share of the load current that the output steers into one side of the
+  mirror, so it is a current ratio and holds at 1.19 to 1.30 mV over 30 mismatch seeds at
+  ss 0.54 V 0 C (``make block BENCH=comparator_mc``).
+- A plain pfet load could not meet both the drain headroom at ss 0 C and 4U_T of V_SD at ff 70 C.
+  The load is a DTMOS pfet mirror, whose V_SG moves 0.23 V between the corners instead of 0.31 V.
+- Without a matching n-well on FIRST, the well leakage of the load at ff 70 C shifted the offset
+  by -0.6 mV and OUT glitched high for 100 us after power-up. A dummy well of the same area on
+  FIRST cancels both.
+- At sf the slow pfet lets the load's wells forward-bias, and the offset reaches 10 mV at 70 C.
+  sf is not a locked corner. We keep it as a known limit.
+- In the whole detector at tt the production tester measured K 19 % above the multiplier's own
+  slope (``signoff sim signoff/powerdetect.toml tester --corner tt``). The comparator trips where
+  gm_sig (SIGP - SIGN) equals gm_thr (THR - REF), and the two pairs differ in geometry and source
+  potential, so their slope factors differ.
+
+Bias
+----
+
+- The VBN diode and the unit sink give 10.03 nA at tt, 8.8 nA at ss 0.54 V 0 C and 11.8 nA at
+  ff 0.66 V 70 C, and the unit source 10.3, 9.6 and 11.6 nA (``make block BENCH=bias``). The
+  spread comes from the different drain voltages of the diode and its copies.

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the specification and the plan. The
+table keeps each finding that held, with the failing case, its severity, the fix and the run that
+covers it. Rows and benches are those of signoff/powerdetect.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet M7 sized for M3 headroom at ss 0 C carries 15 nA at zero bias at ff 70 C, so K
+       falls to about 0.45 and the trip to 85 to 100 mV
+     - high
+     - M7 is an nfet lvt DTMOS diode from VDD, W/L 76/4, near 4U_T at ff 70 C. M3 is weakened
+       and M6 strengthened to lower the shared source node
+     - trip_corners at ff 70 C; DC sweep in the design notes
+   * - R2
+     - A summed headroom rule passes with 13 mV left on the NMOS sink at ss 0.54 V 0 C, and half A
+       cuts off near X = -30 mV
+     - high
+     - Each side sized for its own limit with VCM at VDD/2
+     - trip_mismatch (both polarities); trip_corners at ss 0.54 V 0 C
+   * - R3
+     - Half A's common mode moves by X/2, so its headroom at the trip falls from 47 to 22 mV at
+       ss 0 C
+     - medium
+     - Half A's sources and M3 keep 2U_T with X/2 at the trip
+     - trip_corners at ss 0.54 V 0 C; dc_trip both polarities
+   * - R4
+     - THR from K A^2/4 alone puts the tt trip at 57 to 60 mV
+     - medium
+     - THR - VCM set once from a tt trip run to 3.7 mV, a constant of every bench
+     - trip_typical
+   * - R5
+     - A wide PMOS pair has 80 nA of zero-bias current at ff 70 C, so the input resistance falls
+       to 0.64 Mohm and the trip rises by 17 %
+     - medium
+     - Pair W/L the smallest that meets headroom (300 for the PMOS)
+     - trip_corners at ff 70 C
+   * - R6
+     - The test-gate PMOS is off at mid-rail at ss 0 C, so R_on rests on the NMOS
+     - medium
+     - Both gate devices are DTMOS. Plain lvt gates gave 7 Mohm, the DTMOS gates give 81 kohm at
+       ss 0.54 V 0 C
+     - trip_corners and test_sign at ss 0.54 V 0 C; testmux block bench
+   * - R7
+     - A flag that never rises voids the whole response run
+     - low
+     - rise_ms is in the response bench's may_fail
+     - flag_rise, flag_quiet
+   * - R8
+     - A cross-coupled load loses its hysteresis at ff 70 C, and ripple then toggles FLAG
+     - medium
+     - Hysteresis from a steered share of the load current, no latch. Load budgeted for 4U_T
+       at ff 70 C
+     - flag_edges, flag_edges_corners, hysteresis, hysteresis_corners
+   * - R9
+     - Mismatch constants taken as pair constants leave the offset 1.4 times larger
+     - low
+     - Per-device A_VT with the square root of two for each pair
+     - trip_mismatch
+
+A second reading of the plan found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With large hysteresis, or a sample offset toward tripping, the falling threshold drops
+       below zero and FLAG stays high with no input. No bench lowered the signal after a trip
+     - high
+     - Hysteresis held to 0.5 to 3 mV at every corner and mismatch sample. The response bench
+       steps back to 20 mV peak, and dc_trip returns each polarity to zero
+     - flag_release, flag_release_corners, release_mismatch, hysteresis_mismatch_max
+   * - C2
+     - Load mismatch of a cross-coupled pair swamps 1 to 2 mV of hysteresis, so one chip in seven
+       has none
+     - medium
+     - Hysteresis from a 1/96 share of the load current steered by the output, a current ratio
+       that V_T mismatch does not move to first order
+     - hysteresis_mismatch_min, hysteresis_mismatch_max; comparator_mc block bench
+   * - C3
+     - VCM at VDD/2 on the chip but up to 40 mV higher for the designers starves half A's sink at
+       ss 0 C
+     - medium
+     - VCM is VDD/2 within 10 mV, and both sides are sized for it
+     - trip_vcm and dc_trip_vcm at ss 0.54 V 0 C with VCM at both limits
