@@ -102,10 +102,16 @@ Comparator
   FIRST cancels both.
 - At sf the slow pfet lets the load's wells forward-bias, and the offset reaches 10 mV at 70 C.
   sf is not a locked corner. We keep it as a known limit.
-- In the whole detector at tt the production tester measured K 19 % above the multiplier's own
-  slope (``signoff sim signoff/powerdetect.toml tester --corner tt``). The comparator trips where
-  gm_sig (SIGP - SIGN) equals gm_thr (THR - REF), and the two pairs differ in geometry and source
-  potential, so their slope factors differ.
+
+Production tester
+-----------------
+
+- The first tester run at tt gave K 19 % above the multiplier's slope (k_tester 6.64, k_dc 5.57,
+  ``make tester``). The trips of all four quadrants sat 2.3 mV below the output difference D
+  read at the trip, so the procedure itself was sound. D had been read just before the first THR
+  step, 2 ms after power-up, while the averager was still charging at the few nA that M7 passes,
+  and D grew from 9.0 to 10.5 mV over the next 3 ms.
+- Fix: D is read at each quadrant's trip. The same run now gives k_dc 6.63 and 0.19 %.
 
 Bias
 ----

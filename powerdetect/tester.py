@@ -34,7 +34,7 @@ class Result:
     y: float
     trip: float = None  # V, THR - VCM
     step: int = None
-    output: float = None  # V, OUTB - OUTA before the steps
+    output: float = None  # V, OUTB - OUTA at the trip
     error: str = None
 
 
@@ -102,9 +102,9 @@ def _run_quadrant(setup, stairs, name, x, y):
         trip = find_trip(wave["time"], wave["v(flag)"], setup.vdd, stairs)
         result.trip, result.step = trip.level, trip.step
 
-        # D is read just before the steps, once the averager and the core have settled.
-        outb = value_at(wave["time"], wave["v(xdut.outb)"], stairs.first_time, "OUTB")
-        outa = value_at(wave["time"], wave["v(xdut.outa)"], stairs.first_time, "OUTA")
+        # D is read at the trip: the averager is still charging from power-up at the first step.
+        outb = value_at(wave["time"], wave["v(xdut.outb)"], trip.time, "OUTB")
+        outa = value_at(wave["time"], wave["v(xdut.outa)"], trip.time, "OUTA")
         result.output = outb - outa
     except (SimulationError, TripError) as error:
         result.error = str(error)
@@ -138,7 +138,7 @@ def write_procedure(path, setup, stairs, results, figures, failures, cpu_seconds
                      f"{-stairs.step * 1e3:.2f} | {stairs.step_time * 1e6:.0f} | {step} | {_millivolts(r.trip)} | "
                      f"{_millivolts(r.output)} |")
     lines.append("")
-    lines.append("Trip and THR start are THR - VCM. D is OUTB - OUTA just before the first step.")
+    lines.append("Trip and THR start are THR - VCM. D is OUTB - OUTA at the trip.")
     lines.append("")
 
     if failures:

@@ -103,3 +103,27 @@ def test_failed_quadrant(signoff, monkeypatch, capsys):
     procedure = (signoff / "run" / "procedure.md").read_text()
     assert "## Failures" in procedure
     assert "k_tester" not in procedure
+
+
+# ONE QUADRANT
+
+def test_output_at_trip(tmp_path, monkeypatch):
+    stairs = tester.Staircase()
+    trip_step = 40
+    trip_time = stairs.step_start(trip_step) + 10e-6
+
+    def fake_ngspice(deck, folder):
+        time = [0.0, stairs.first_time, trip_time - 1e-6, trip_time + 1e-6, trip_time + 20e-6]
+        flag = [0.0, 0.0, 0.0, 0.6, 0.6]
+        outb = [0.4, 0.408, 0.410, 0.410, 0.410]
+        outa = [0.4, 0.4, 0.4, 0.4, 0.4]
+        rows = ["time v(flag) v(thr) v(vcm) v(xdut.outa) v(xdut.outb)"]
+        rows += [f"{t} {f} 0.3 0.3 {a} {b}" for t, f, a, b in zip(time, flag, outa, outb)]
+        (tmp_path / "quadrant_pp.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(tester, "run_ngspice", fake_ngspice)
+    setup = tester.Setup(folder=tmp_path, corner="tt", vdd=0.6, temp="27", seed="1", includes=[])
+    result = tester._run_quadrant(setup, stairs, "pp", 40e-3, 40e-3)
+    assert result.error is None
+    assert result.step == trip_step
+    assert result.output == pytest.approx(10e-3, abs=1e-9)
