@@ -7,28 +7,48 @@ that made them. All of them come from the schematic (no layout is drawn yet).
 Core sizing sweeps (R1, R5)
 ---------------------------
 
-Before the whole detector ran, we swept the DTMOS pairs and the output diode M7 at DC with ideal
-10 nA sources and VCM at VDD/2, at ss 0.54 V 0 C, tt 0.60 V 27 C and ff 0.66 V 70 C.
+Before the whole detector ran, we swept the DTMOS pairs and the output diode M7 at DC with the
+bias cell on a 10 nA reference and VCM at VDD/2. ``make block BENCH=core`` repeats the final
+sizes: K from four cores at X = Y = +-20 mV, headroom from a fifth at zero input.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - K, half A / half B (1/V)
+     - K (1/V)
      - OUT (V)
-     - Smallest headroom
+     - VDD - GN (mV)
+     - GP (mV)
+     - M3 V_DS (mV)
+     - M7 V_GS (mV)
    * - ss 0.54 V 0 C
-     - 8.4 / 8.9
-     - 0.36
-     - VDD - GN 90 mV, GP 80 mV, M3 V_DS 0.13 V
+     - 8.00
+     - 0.365
+     - 108
+     - 99
+     - 153
+     - 175
    * - tt 0.60 V 27 C
-     - 7.7 / 8.3
-     - 0.46
-     -
+     - 7.64
+     - 0.463
+     - 187
+     - 238
+     - 230
+     - 137
    * - ff 0.66 V 70 C
-     - 6.1 / 6.8
-     - 0.54
-     -
+     - 6.15
+     - 0.541
+     - 283
+     - 328
+     - 329
+     - 119
+   * - ff 0.54 V 70 C
+     - 6.09
+     - 0.422
+     - 224
+     - 268
+     - 269
+     - 118
 
 The DTMOS diode drop at 5 nA and W/L = 1 was 0.315, 0.271 and 0.213 V for nfet_01v8_lvt and
 0.302, 0.189 and 0.060 V for pfet_01v8_lvt at the same three corners.
