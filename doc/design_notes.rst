@@ -50,17 +50,15 @@ sizes: K from four cores at X = Y = +-20 mV, headroom from a fifth at zero input
      - 269
      - 118
 
-The DTMOS diode drop at 5 nA and W/L = 1 was 0.315, 0.271 and 0.213 V for nfet_01v8_lvt and
-0.302, 0.189 and 0.060 V for pfet_01v8_lvt at the same three corners.
-
-- A pfet M7 sized for 2U_T of M3 headroom at ss 0 C sat at 60 mV of V_SG at ff 70 C, well inside
-  its zero-bias region, so K would have collapsed there (R1). M7 is the nfet_01v8_lvt DTMOS diode
-  from VDD (W/L 76/4), whose spread is half that of the pfet. It keeps V_GS near 4U_T at ff 70 C.
+- In the first sweeps a pfet DTMOS diode for M7, sized for 2U_T of M3 headroom at ss 0 C, fell
+  deep into its zero-bias region at ff 70 C, where its V_T drops by more than 0.2 V, so K would
+  have collapsed there (R1). M7 is the nfet_01v8_lvt DTMOS diode from VDD (W/L 76/4), whose
+  spread is about half that of the pfet. It keeps V_GS at 4U_T at ff 70 C (table above).
 - M3 is two W/L 20/1 devices in series and M6 is five times M4, which lowers the shared source node
-  so M3 keeps 0.13 V at ss 0 C.
+  so M3 keeps 153 mV at ss 0.54 V 0 C.
 - The pairs are the smallest W/L that meet the per-side headroom (200 for the NMOS, 300 for the
   PMOS). A wider PMOS pair would raise its zero-bias current at ff 70 C and lower the input
-  resistance (R5). 5 kHz and 20 kHz gave the same K.
+  resistance (R5).
 - M7 is an NMOS with its body on VDD, so OUTA and OUTB carry no well junction of their own and
   pd_mult_wells has no OUTA and OUTB ports.
 
@@ -71,8 +69,8 @@ Well junction diodes in ngspice
   PMOS pairs use ps2dn, the nearest junction that the models carry.
 - With the PDK's pw2dn on the p-wells of M1 to M3, the first whole-detector runs stalled in the
   power-up ramp ("timestep too small") or, when they ran, left GNA near 0 V and OUTA near VDD.
-  A single pw2dn of 100 um2 fed by 10 nA at its anode reported 36 nA of reverse current at 0.6 V
-  in an operating point, where its own model gives under 1 pA. The cause is the series resistance
+  In a one-off operating point, a single pw2dn of 100 um2 fed by 10 nA at its anode reported
+  36 nA of reverse current at 0.6 V, where the same card without rs gives under 1 pA. The cause is the series resistance
   that the model places on the anode, here the floating p-well of a DTMOS pair. The same diode
   with its anode on a driven net behaves. Splitting it into small units, gmin, cshunt and the
   KLU solver only moved the failure.
