@@ -69,14 +69,15 @@ Well junction diodes in ngspice
   PMOS pairs use ps2dn, the nearest junction that the models carry.
 - With the PDK's pw2dn on the p-wells of M1 to M3, the first whole-detector runs stalled in the
   power-up ramp ("timestep too small") or, when they ran, left GNA near 0 V and OUTA near VDD.
-  In a one-off operating point, a single pw2dn of 100 um2 fed by 10 nA at its anode reported
-  36 nA of reverse current at 0.6 V, where the same card without rs gives under 1 pA. The cause is the series resistance
+  A lone pw2dn whose anode is fed by 10 nA through 10 Mohm gets no operating point at all, or one
+  with a reverse current far above its saturation current. The cause is the series resistance
   that the model places on the anode, here the floating p-well of a DTMOS pair. The same diode
   with its anode on a driven net behaves. Splitting it into small units, gmin, cshunt and the
   KLU solver only moved the failure.
 - Fix: the two p-well junctions use pd_pw2dn, a copy of the PDK's pw2dn card without rs and ikr,
-  placed inside pd_mult_wells. The n-well and deep n-well junctions keep the PDK's ps2dn, whose
-  anode is on VSS. The open item stands in signoff/pending until the PDK's own card runs.
+  placed inside pd_mult_wells. ``make block BENCH=pwell_diode`` feeds its anode the same way and
+  gets -100.0 mV at tt, ss 0 C and ff 70 C, as it should. The n-well and deep n-well junctions
+  keep the PDK's ps2dn, whose anode is on VSS. The open item stands in signoff/pending until the PDK's own card runs.
 - The DTMOS test gates first carried their own PDK well diodes. On TESTB they drew 1.2 uA from the
   TEST inverter at tt 0.60 V 27 C, by the same fault. Their wells are driven by TEST and TESTB,
   so we left those junctions out.
@@ -118,6 +119,12 @@ Comparator
 - Without a matching n-well on FIRST, the well leakage of the load at ff 70 C shifted the offset
   by -0.6 mV and OUT glitched high for 100 us after power-up. A dummy well of the same area on
   FIRST cancels both.
+- The comparator trips where the two pairs' currents balance, so the ratio of its two gains sets
+  how THR maps onto SIGP - SIGN. Without mismatch it is 0.99 to 1.01 at tt, ss 0 C and ff 70 C.
+  Over 20 mismatch seeds at ss 0.54 V 0 C it scattered by 4.7 % sigma, set by the match of the
+  two tail currents. Tails of four times the gate area (16 fingers of the VBN unit each) halved
+  that to 2.4 % (``make block BENCH=comparator_mc``, seeds 1 to 20). The comparator draws 25 to
+  27 nA.
 - At sf the slow pfet lets the load's wells forward-bias, and the offset reaches 10 mV at 70 C.
   sf is not a locked corner. We keep it as a known limit.
 

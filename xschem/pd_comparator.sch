@@ -25,27 +25,27 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=SIGN}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=SIGTAIL}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {same as MSP, 500 um2 each} 160 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MTSA1 W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=SIGTAIL}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=SIGTAILMID}
-C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {tail: 2 x 2 units of the VBN sink, 10 nA with 4 times the area} 360 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MTSA2 W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=SIGTAILMID}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MTSB1 W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=SIGTAIL}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=SIGTAILMID}
-C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MTSB2 W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=SIGTAILMID}
-C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MTS1 W=8 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l213 sig_type=std_logic lab=SIGTAIL}
+C {lab_pin.sym} 380 0 0 0 {name=l214 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 420 30 0 0 {name=l215 sig_type=std_logic lab=SIGTAIL1}
+C {lab_pin.sym} 420 0 0 0 {name=l216 sig_type=std_logic lab=VSS}
+T {tail: 4 in series of 4 VBN unit fingers for 10 nA, 16 units because the tail ratio sets the gain ratio (2.4 % sigma)} 360 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MTS2 W=8 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l217 sig_type=std_logic lab=SIGTAIL1}
+C {lab_pin.sym} 580 0 0 0 {name=l218 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 30 0 0 {name=l219 sig_type=std_logic lab=SIGTAIL2}
+C {lab_pin.sym} 620 0 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MTS3 W=8 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l221 sig_type=std_logic lab=SIGTAIL2}
+C {lab_pin.sym} 780 0 0 0 {name=l222 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 820 30 0 0 {name=l223 sig_type=std_logic lab=SIGTAIL3}
+C {lab_pin.sym} 820 0 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MTS4 W=8 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l225 sig_type=std_logic lab=SIGTAIL3}
+C {lab_pin.sym} 980 0 0 0 {name=l226 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1020 30 0 0 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 0 0 0 {name=l228 sig_type=std_logic lab=VSS}
 T {Threshold pair} -40 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MTR W=400 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l25 sig_type=std_logic lab=DIODE}
@@ -59,27 +59,28 @@ C {lab_pin.sym} 180 500 0 0 {name=l30 sig_type=std_logic lab=THR}
 C {lab_pin.sym} 220 530 0 0 {name=l31 sig_type=std_logic lab=THRTAIL}
 C {lab_pin.sym} 220 500 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {same as MTR, 800 um2 each} 160 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MTTA1 W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 470 0 0 {name=l33 sig_type=std_logic lab=THRTAIL}
-C {lab_pin.sym} 380 500 0 0 {name=l34 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 420 530 0 0 {name=l35 sig_type=std_logic lab=THRTAILMID}
-C {lab_pin.sym} 420 500 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {gain within 1.5 % of the signal pair's at tt, ss_cold and ff_hot as drawn, so no common L or own p-wells} -40 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MTT1 W=8 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=l229 sig_type=std_logic lab=THRTAIL}
+C {lab_pin.sym} 380 500 0 0 {name=l230 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 420 530 0 0 {name=l231 sig_type=std_logic lab=THRTAIL1}
+C {lab_pin.sym} 420 500 0 0 {name=l232 sig_type=std_logic lab=VSS}
 T {same as the signal tail} 360 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MTTA2 W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=l37 sig_type=std_logic lab=THRTAILMID}
-C {lab_pin.sym} 580 500 0 0 {name=l38 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 620 530 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 500 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=MTTB1 W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 470 0 0 {name=l41 sig_type=std_logic lab=THRTAIL}
-C {lab_pin.sym} 780 500 0 0 {name=l42 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 820 530 0 0 {name=l43 sig_type=std_logic lab=THRTAILMID}
-C {lab_pin.sym} 820 500 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MTTB2 W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 470 0 0 {name=l45 sig_type=std_logic lab=THRTAILMID}
-C {lab_pin.sym} 980 500 0 0 {name=l46 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1020 530 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 500 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=MTT2 W=8 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=l233 sig_type=std_logic lab=THRTAIL1}
+C {lab_pin.sym} 580 500 0 0 {name=l234 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 530 0 0 {name=l235 sig_type=std_logic lab=THRTAIL2}
+C {lab_pin.sym} 620 500 0 0 {name=l236 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=MTT3 W=8 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l237 sig_type=std_logic lab=THRTAIL2}
+C {lab_pin.sym} 780 500 0 0 {name=l238 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 820 530 0 0 {name=l239 sig_type=std_logic lab=THRTAIL3}
+C {lab_pin.sym} 820 500 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MTT4 W=8 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 0 {name=l241 sig_type=std_logic lab=THRTAIL3}
+C {lab_pin.sym} 980 500 0 0 {name=l242 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1020 530 0 0 {name=l243 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 500 0 0 {name=l244 sig_type=std_logic lab=VSS}
 T {Load} -40 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MLD1 W=32 L=20 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l49 sig_type=std_logic lab=VDD}
