@@ -125,8 +125,13 @@ Comparator
   two tail currents. Tails of four times the gate area (16 fingers of the VBN unit each) halved
   that to 2.4 % (``make block BENCH=comparator_mc``, seeds 1 to 20). The comparator draws 25 to
   27 nA.
-- At sf the slow pfet lets the load's wells forward-bias, and the offset reaches 10 mV at 70 C.
-  sf is not a locked corner. We keep it as a known limit.
+- The load's DTMOS bodies sit on DIODE, so each load source junction is forward-biased by the
+  load's V_SG. With a slow pfet at 70 C that junction current unbalances the mirror. At sf the
+  offset reaches 10 mV at 70 C, at ss 70 C the comparator block bench finds no trip within its
+  sweep (``make block BENCH=comparator CORNER=ss VDD=0.66 TEMP=70``), and tt 70 C already shows
+  1.0 mV. In the whole detector this lifts the ss trip at 70 C to 78.6 and 79.2 mV, against the
+  80 mV limit of the corner rows (``signoff run signoff/powerdetect.toml``). The corners are not
+  closed yet, and this is the first thing to mend there.
 
 Production tester
 -----------------
