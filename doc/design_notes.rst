@@ -133,6 +133,18 @@ Comparator
   80 mV limit of the corner rows (``signoff run signoff/powerdetect.toml``). The corners are not
   closed yet, and this is the first thing to mend there.
 
+Mismatch at ss 0.54 V 0 C
+------------------------
+
+- In ``signoff run signoff/powerdetect.toml`` 39 of 40 samples trip in the window for both
+  polarities and release at zero input, with 1.31 to 1.51 mV of hysteresis. Sample 30 trips at
+  18.7 mV and then stays high with no input: its offset toward tripping exceeds THR - VCM less
+  half the hysteresis, about 3.0 mV. The locked row holds (0.975), our own hysteresis rows on
+  every sample do not.
+- First attempt: M3 at nine times its area (two W/L 60/3 in series, same W/L) moved that sample's
+  trip only to 17.7 mV and the tt trip to 51.4 mV, so M3 is not the main source of offset. We
+  went back to W/L 20/1.
+
 Production tester
 -----------------
 
