@@ -20,9 +20,19 @@ Bdiff diff 0 V = v(xdut.avgb) - v(xdut.avga)
 .control
 set num_threads=1
 save v(flag) v(vdd) v(x) v(diff)
-tran 20u 312m 0 100u
+* On longer steps a comparator edge can throw the averager's poly resistors into their false
+* solution of megavolts, which their saturating current never leaves.
+tran 10u 312m 0 10u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let low = 0.2 * half
+
+* A run that reached that false solution has no figures.
+meas tran diff_max max v(diff)
+meas tran diff_min min v(diff)
+if diff_max > 0.1 | diff_min < -0.1
+  echo "error: AVGB - AVGA left the range of the averager, no figures"
+  quit 1
+end
 
 * A failed measure keeps its old value, so every one starts at -1.
 let pos_rise = -1

@@ -2,7 +2,7 @@
 * The deck supplies vcm_src from vcm_mid, and inp_src, inn_src, thr_src, test_src and ty_src.
 
 * SETTINGS
-.param thr_offset=3.7m
+.param thr_offset=4.0m
 .param ramp=10u
 
 XDUT vdd 0 inp inn vcm thr iref test ty flag pd_detector

@@ -24,7 +24,9 @@ Bthr thr_src 0 V = v(vcm_src) + v(sweep)
 .control
 set num_threads=1
 save v(flag) v(vdd) v(sweep)
-tran 10u 82m 0 50u
+* On longer steps a comparator edge can throw the averager's poly resistors into their false
+* solution of megavolts, which their saturating current never leaves.
+tran 10u 82m 0 20u
 let supply = v(vdd)[length(v(vdd)) - 1]
 let high = 0.9 * supply
 let low = 0.1 * supply

@@ -22,40 +22,40 @@ sizes: K from four cores at X = Y = +-20 mV, headroom from a fifth at zero input
      - M3 V_DS (mV)
      - M7 V_GS (mV)
    * - ss 0.54 V 0 C
-     - 8.00
-     - 0.365
-     - 108
-     - 99
-     - 153
-     - 175
+     - 8.34
+     - 0.351
+     - 107
+     - 96
+     - 126
+     - 189
    * - tt 0.60 V 27 C
-     - 7.64
-     - 0.463
+     - 8.03
+     - 0.451
      - 187
-     - 238
-     - 230
-     - 137
+     - 235
+     - 207
+     - 149
    * - ff 0.66 V 70 C
-     - 6.15
-     - 0.541
-     - 283
-     - 328
-     - 329
-     - 119
+     - 6.39
+     - 0.531
+     - 285
+     - 327
+     - 307
+     - 129
    * - ff 0.54 V 70 C
-     - 6.09
-     - 0.422
-     - 224
-     - 268
-     - 269
-     - 118
+     - 6.35
+     - 0.412
+     - 225
+     - 267
+     - 247
+     - 128
 
 - In the first sweeps a pfet DTMOS diode for M7, sized for 2U_T of M3 headroom at ss 0 C, fell
   deep into its zero-bias region at ff 70 C, where its V_T drops by more than 0.2 V, so K would
   have collapsed there (R1). M7 is the nfet_01v8_lvt DTMOS diode from VDD (W/L 76/4), whose
-  spread is about half that of the pfet. It keeps V_GS at 4U_T at ff 70 C (table above).
-- M3 is two W/L 20/1 devices in series and M6 is five times M4, which lowers the shared source node
-  so M3 keeps 153 mV at ss 0.54 V 0 C.
+  spread is about half that of the pfet. It keeps V_GS above 4U_T at ff 70 C (table above).
+- M3 is two W/L 60/3 devices in series and M6 is five times M4, which lowers the shared source node
+  so M3 keeps 126 mV at ss 0.54 V 0 C.
 - The pairs are the smallest W/L that meet the per-side headroom (200 for the NMOS, 300 for the
   PMOS). A wider PMOS pair would raise its zero-bias current at ff 70 C and lower the input
   resistance (R5).
@@ -129,21 +129,36 @@ Comparator
   load's V_SG. With a slow pfet at 70 C that junction current unbalances the mirror. At sf the
   offset reaches 10 mV at 70 C, at ss 70 C the comparator block bench finds no trip within its
   sweep (``make block BENCH=comparator CORNER=ss VDD=0.66 TEMP=70``), and tt 70 C already shows
-  1.0 mV. In the whole detector this lifts the ss trip at 70 C to 78.6 and 79.2 mV, against the
+  1.0 mV. In the whole detector this lifts the ss trip at 70 C to 77.6 and 78.3 mV, against the
   80 mV limit of the corner rows (``signoff run signoff/powerdetect.toml``). The corners are not
   closed yet, and this is the first thing to mend there.
 
 Mismatch at ss 0.54 V 0 C
 ------------------------
 
-- In ``signoff run signoff/powerdetect.toml`` 39 of 40 samples trip in the window for both
-  polarities and release at zero input, with 1.31 to 1.51 mV of hysteresis. Sample 30 trips at
-  18.7 mV and then stays high with no input: its offset toward tripping exceeds THR - VCM less
-  half the hysteresis, about 3.0 mV. The locked row holds (0.975), our own hysteresis rows on
-  every sample do not.
-- First attempt: M3 at nine times its area (two W/L 60/3 in series, same W/L) moved that sample's
-  trip only to 17.7 mV and the tt trip to 51.4 mV, so M3 is not the main source of offset. We
-  went back to W/L 20/1.
+- The first full run (``signoff run signoff/powerdetect.toml``) had 39 of 40 samples in the window and released at zero input. Sample 30
+  tripped at 18.7 mV and stayed high with no input: its offset toward tripping exceeded THR - VCM
+  less half the hysteresis, about 3.0 mV.
+- M3 at nine times its area (two W/L 60/3 in series, same W/L) alone moved that sample only to
+  17.7 mV. A mismatch run of the core alone at zero input (``benches/blocks/core.sp`` with
+  MC_MM_SWITCH on, 16 seeds) then showed 1.3 mV sigma of OUTB - OUTA, most of it from the
+  8 um2 sources MP and MN, whose current mismatch moves the two halves' outputs apart.
+- Fix: MP and MN are each four devices in series of four unit fingers, the W/L of the pd_bias
+  unit at 16 times its area, and M3 keeps the larger W/L 60/3 pair. The core's sigma fell to
+  about 0.6 mV. THR - VCM went from 3.7 to 4.0 mV to hold the tt trip at 53 mV, which also widens
+  the release margin. The full run now has all 40 samples in the window and released, with 1.39
+  to 1.49 mV of hysteresis.
+
+Averager false solution
+-----------------------
+
+- res_xhigh_po's voltage coefficient turns its resistance negative beyond about 1.6 kV per
+  segment, so the averager has a false solution at megavolts that its saturating current never
+  leaves. In some mismatch samples a comparator edge on a long time step threw AVGB there and
+  the dc_trip run reported nonsense (hysteresis of 41 V).
+- Fix: dc_trip and quadrants take steps of at most 10 and 20 us, and dc_trip voids any run whose
+  AVGB - AVGA leaves +-0.1 V, so a run that reaches the false solution gives no figures instead
+  of wrong ones.
 
 Production tester
 -----------------

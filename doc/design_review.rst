@@ -36,7 +36,7 @@ covers it. Rows and benches are those of signoff/powerdetect.toml.
    * - R4
      - THR from K A^2/4 alone puts the tt trip at 57 to 60 mV
      - medium
-     - THR - VCM set once from a tt trip run to 3.7 mV, a constant of every bench
+     - THR - VCM set once from a tt trip run to 4.0 mV, a constant of every bench
      - trip_typical
    * - R5
      - A wide PMOS pair has 80 nA of zero-bias current at ff 70 C, so the input resistance falls

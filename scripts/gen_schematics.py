@@ -28,8 +28,12 @@ def fet(name, model, width, length, fingers, drain, gate, source, body, reason):
 # nets with {h} take the half's suffix, {v1} the half's own input
 HALVES = {"A": "XP", "B": "XN"}
 HALF = [
-    fet("MP{h}", "pfet_01v8_lvt", 4, 2, 1, "GN{h}", "VBP", "VDD", "VDD",
-        "10 nA pair current, unit source of pd_bias"),
+    fet("MPA{h}", "pfet_01v8_lvt", 16, 2, 4, "PA{h}", "VBP", "VDD", "VDD",
+        "four in series of four unit fingers: the W/L of the pd_bias unit, 16 times its area"),
+    fet("MPB{h}", "pfet_01v8_lvt", 16, 2, 4, "PB{h}", "VBP", "PA{h}", "VDD", ""),
+    fet("MPC{h}", "pfet_01v8_lvt", 16, 2, 4, "PC{h}", "VBP", "PB{h}", "VDD", ""),
+    fet("MPD{h}", "pfet_01v8_lvt", 16, 2, 4, "GN{h}", "VBP", "PC{h}", "VDD",
+        "10 nA pair current; the area keeps the halves' currents within 4 % sigma"),
     fet("M1{h}", "nfet_01v8_lvt", 200, 1, 5, "GN{h}", "GN{h}", "{v1}", "GN{h}",
         "W/L 200 keeps V_GS near 0.16 V at ss 0 C so MP keeps 2U_T"),
     fet("M2{h}", "nfet_01v8_lvt", 200, 1, 5, "GN{h}", "GN{h}", "Y", "GN{h}",
@@ -38,12 +42,16 @@ HALF = [
         "W/L 300 lifts GP above 2U_T for MN at ss 0 C"),
     fet("M5{h}", "pfet_01v8_lvt", 300, 1, 8, "GP{h}", "GP{h}", "Y", "GP{h}",
         "same as M4"),
-    fet("MN{h}", "nfet_01v8_lvt", 2, 4, 1, "GP{h}", "VBN", "VSS", "VSS",
-        "10 nA pair current, unit sink of pd_bias"),
-    fet("M3A{h}", "nfet_01v8_lvt", 20, 1, 1, "OUT{h}", "GN{h}", "K{h}", "GN{h}",
+    fet("MNA{h}", "nfet_01v8_lvt", 8, 4, 4, "GP{h}", "VBN", "NA{h}", "VSS",
+        "four in series of four unit fingers: the W/L of the pd_bias unit, 16 times its area"),
+    fet("MNB{h}", "nfet_01v8_lvt", 8, 4, 4, "NA{h}", "VBN", "NB{h}", "VSS", ""),
+    fet("MNC{h}", "nfet_01v8_lvt", 8, 4, 4, "NB{h}", "VBN", "NC{h}", "VSS", ""),
+    fet("MND{h}", "nfet_01v8_lvt", 8, 4, 4, "NC{h}", "VBN", "VSS", "VSS",
+        "10 nA pair current; the area keeps the halves' currents within 2 % sigma"),
+    fet("M3A{h}", "nfet_01v8_lvt", 60, 3, 1, "OUT{h}", "GN{h}", "K{h}", "GN{h}",
         "two in series: W/L 10, 20 times weaker than M1, lowers S{h}"),
-    fet("M3B{h}", "nfet_01v8_lvt", 20, 1, 1, "K{h}", "GN{h}", "S{h}", "GN{h}",
-        "lower half of M3, 40 um2 in all for matching"),
+    fet("M3B{h}", "nfet_01v8_lvt", 60, 3, 1, "K{h}", "GN{h}", "S{h}", "GN{h}",
+        "lower half of M3, 360 um2 in all for matching"),
     fet("M6{h}", "pfet_01v8_lvt", 1500, 1, 38, "VSS", "GP{h}", "S{h}", "GP{h}",
         "5 times M4, lowers S{h} so M3 keeps its V_DS"),
     fet("M7{h}", "nfet_01v8_lvt", 76, 4, 2, "VDD", "VDD", "OUT{h}", "VDD",
@@ -149,7 +157,7 @@ AVERAGER_PORTS = [("INA", "in"), ("INB", "in"), ("AVGA", "out"), ("AVGB", "out")
 AVERAGER_WIRES = [("AVGA", "10f"), ("AVGB", "10f")]
 
 CELLS = {
-    "pd_mult_core": (CORE_PORTS, CORE, CORE_WIRES, 10),
+    "pd_mult_core": (CORE_PORTS, CORE, CORE_WIRES, 16),
     "pd_mult_wells": (WELL_PORTS, WELLS, [], 5, PWELL_MODEL),
     "pd_bias": (BIAS_PORTS, BIAS, BIAS_WIRES, 5),
     "pd_testmux": (TESTMUX_PORTS, TESTMUX, TESTMUX_WIRES, 6),

@@ -4,7 +4,7 @@ powerdetect is a signal-power wake-up detector for the always-on domain of a sen
 SKY130. It squares the front end's differential signal with a dynamic-threshold (DTMOS)
 four-quadrant multiplier, averages the square with a passive RC and compares the average with a
 threshold pin. FLAG rises when a 5 kHz sine passes about 53 mV peak. It runs from 0.54 to 0.66 V
-and 0 to 70 C on a 10 nA reference and draws 45 nW at 0.60 V.
+and 0 to 70 C on a 10 nA reference and draws 47 nW at 0.60 V.
 
 ```
  INP ──┬─────────────────────── XP ─┐
@@ -28,18 +28,18 @@ also at 0.54 and 0.66 V and 0 and 70 C where the row says so.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Trip amplitude, tt | 40 to 60 mV peak | 53.0 mV | met |
-| Trip amplitude, every corner and extreme | 30 to 80 mV peak | 50.2 to 79.2 mV | met |
-| FLAG rise after a step to 100 mV peak | at most 2 ms | 0.37 to 1.12 ms | met |
-| FLAG with 20 mV peak from power-up | at most 10 % of VDD | 0.014 % | met |
-| DC trip of 40 mismatch samples in 18 to 71 mV, ss 0.54 V 0 C | at least 38 of 40 | 39 of 40 | met |
-| Power, tt | at most 1.6 uW | 0.045 uW | met |
+| Trip amplitude, tt | 40 to 60 mV peak | 53.2 mV | met |
+| Trip amplitude, every corner and extreme | 30 to 80 mV peak | 50.5 to 78.3 mV | met |
+| FLAG rise after a step to 100 mV peak | at most 2 ms | 0.35 to 0.96 ms | met |
+| FLAG with 20 mV peak from power-up | at most 10 % of VDD | 0.29 % | met |
+| DC trip of 40 mismatch samples in 18 to 71 mV, ss 0.54 V 0 C | at least 38 of 40 | 40 of 40 (29.6 to 42.0 mV) | met |
+| Power, tt | at most 1.6 uW | 0.047 uW | met |
 | Product sign in test mode, every corner | 4 quadrants | 4 | met |
-| Tester K against the DC slope, tt | at most 10 % | 0.18 % | met |
+| Tester K against the DC slope, tt | at most 10 % | 0.60 % | met |
 | Model trip against transistors | at most 1 dB | no model yet | open |
 
 Our own rows hold FLAG to one rising edge on the amplitude ramp, the hysteresis to 0.5 to 3 mV at
-every corner (1.0 to 2.0 mV), FLAG low again after the input steps back to 20 mV peak, and the
+every corner (1.0 to 1.9 mV) and on every mismatch sample (1.39 to 1.49 mV), FLAG low again after the input steps back to 20 mV peak, and the
 trip with VCM at VDD/2 within 10 mV. The open items are in signoff/pending, and the design's
 failures and their fixes in doc/design_notes.rst.
 
@@ -55,7 +55,7 @@ The waveform below is `make sim CORNER=tt VDD=0.60 TEMP=27` (schematic): 30 mV p
 | VDD, VSS | supply | 0.54 to 0.66 V, ground and substrate |
 | INP, INN | input | differential signal, common mode at VCM |
 | VCM | input | VDD/2 within 10 mV, the zero of THR and TY |
-| THR | input | trip threshold, V(THR) - V(VCM) = 3.7 mV for the 53 mV trip |
+| THR | input | trip threshold, V(THR) - V(VCM) = 4.0 mV for the 53 mV trip |
 | IREF | input | 10 nA drawn out of the pin |
 | TEST | input | high selects test mode, where Y follows TY |
 | TY | input | tester's Y input, held at VCM in normal mode |
