@@ -168,7 +168,7 @@ Production tester
   read at the trip, so the procedure itself was sound. D had been read just before the first THR
   step, 2 ms after power-up, while the averager was still charging at the few nA that M7 passes,
   and D grew from 9.0 to 10.5 mV over the next 3 ms.
-- Fix: D is read at each quadrant's trip. The same run now gives k_dc 6.63 and 0.19 %.
+- Fix: D is read at each quadrant's trip. The same run then gave k_dc 6.63 and 0.19 %.
 
 Bias
 ----
