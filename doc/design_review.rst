@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification and the plan. The
 table keeps each finding that held, with the failing case, its severity, the fix and the run that
-covers it. Rows and benches are those of signoff/powerdetect.toml.
+covers it. Rows and benches are those of signoff/powerdetect.toml. Every figure below comes from
+the schematic, in the run that the last column names (``signoff run signoff/powerdetect.toml`` for
+rows, ``make block BENCH=...`` for block benches).
 
 .. list-table::
    :header-rows: 1

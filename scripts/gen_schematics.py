@@ -24,16 +24,20 @@ def fet(name, model, width, length, fingers, drain, gate, source, body, reason):
             {"D": drain, "G": gate, "S": source, "B": body}, reason)
 
 
+def series(names, model, width, length, fingers, top, gate, bottom, body, reasons):
+    """Devices stacked from top to bottom, the inner nets named after the devices below them."""
+    nets = [top] + [name.replace("M", "", 1) for name in names[1:]] + [bottom]
+    return [fet(name, model, width, length, fingers, nets[i], gate, nets[i + 1], body, reasons.get(i, ""))
+            for i, name in enumerate(names)]
+
+
 # MULTIPLIER CORE
 # nets with {h} take the half's suffix, {v1} the half's own input
 HALVES = {"A": "XP", "B": "XN"}
 HALF = [
-    fet("MPA{h}", "pfet_01v8_lvt", 16, 2, 4, "PA{h}", "VBP", "VDD", "VDD",
-        "four in series of four unit fingers: the W/L of the pd_bias unit, 16 times its area"),
-    fet("MPB{h}", "pfet_01v8_lvt", 16, 2, 4, "PB{h}", "VBP", "PA{h}", "VDD", ""),
-    fet("MPC{h}", "pfet_01v8_lvt", 16, 2, 4, "PC{h}", "VBP", "PB{h}", "VDD", ""),
-    fet("MPD{h}", "pfet_01v8_lvt", 16, 2, 4, "GN{h}", "VBP", "PC{h}", "VDD",
-        "10 nA pair current; the area keeps the halves' currents within 4 % sigma"),
+    *series(["MPD{h}", "MPC{h}", "MPB{h}", "MPA{h}"], "pfet_01v8_lvt", 16, 2, 4, "GN{h}", "VBP", "VDD", "VDD",
+            {0: "10 nA pair current; the area keeps the halves' currents within 4 % sigma",
+             3: "four in series of four unit fingers: the W/L of the pd_bias unit, 16 times its area"}),
     fet("M1{h}", "nfet_01v8_lvt", 200, 1, 5, "GN{h}", "GN{h}", "{v1}", "GN{h}",
         "W/L 200 keeps V_GS near 0.16 V at ss 0 C so MP keeps 2U_T"),
     fet("M2{h}", "nfet_01v8_lvt", 200, 1, 5, "GN{h}", "GN{h}", "Y", "GN{h}",
@@ -42,12 +46,9 @@ HALF = [
         "W/L 300 lifts GP above 2U_T for MN at ss 0 C"),
     fet("M5{h}", "pfet_01v8_lvt", 300, 1, 8, "GP{h}", "GP{h}", "Y", "GP{h}",
         "same as M4"),
-    fet("MNA{h}", "nfet_01v8_lvt", 8, 4, 4, "GP{h}", "VBN", "NA{h}", "VSS",
-        "four in series of four unit fingers: the W/L of the pd_bias unit, 16 times its area"),
-    fet("MNB{h}", "nfet_01v8_lvt", 8, 4, 4, "NA{h}", "VBN", "NB{h}", "VSS", ""),
-    fet("MNC{h}", "nfet_01v8_lvt", 8, 4, 4, "NB{h}", "VBN", "NC{h}", "VSS", ""),
-    fet("MND{h}", "nfet_01v8_lvt", 8, 4, 4, "NC{h}", "VBN", "VSS", "VSS",
-        "10 nA pair current; the area keeps the halves' currents within 2 % sigma"),
+    *series(["MNA{h}", "MNB{h}", "MNC{h}", "MND{h}"], "nfet_01v8_lvt", 8, 4, 4, "GP{h}", "VBN", "VSS", "VSS",
+            {0: "four in series of four unit fingers: the W/L of the pd_bias unit, 16 times its area",
+             3: "10 nA pair current; the area keeps the halves' currents within 2 % sigma"}),
     fet("M3A{h}", "nfet_01v8_lvt", 60, 3, 1, "OUT{h}", "GN{h}", "K{h}", "GN{h}",
         "two in series: W/L 10, 20 times weaker than M1, lowers S{h}"),
     fet("M3B{h}", "nfet_01v8_lvt", 60, 3, 1, "K{h}", "GN{h}", "S{h}", "GN{h}",
@@ -71,16 +72,16 @@ CORE_WIRES = [(net + h, "8f" if net in ("GN", "GP") else "4f" if net == "S" else
 # areas in um2 and perimeters in um, from the planned wells of the drawn core
 # The kit's combined models have no ps2nw diode, so ps2dn stands in for n-well to substrate.
 def well(name, model, anode, cathode, area, perimeter, reason):
-    return [(name, "diode", f"model={model} area={area} perim={perimeter} spiceprefix=X",
-             {"d0": anode, "d1": cathode}, reason)]
+    return (name, "diode", f"model={model} area={area} perim={perimeter} spiceprefix=X",
+            {"d0": anode, "d1": cathode}, reason)
 
 
 # The kit's pw2dn puts its series resistance on the anode, here the floating p-well of a DTMOS
-# pair. ngspice 45 then settles the p-well tens of mV from its true value or stalls at power-up,
+# pair. ngspice 45 then settles the p-well far from its true value or stalls at power-up,
 # so the p-well junctions use PWELL_MODEL below: the kit's pw2dn card without rs and ikr.
 def pwell(name, anode, cathode, area, perimeter, reason):
-    return [(name, "devices/diode", f'model=pd_pw2dn area="{area} pj={perimeter}"',
-             {"p": anode, "m": cathode}, reason)]
+    return (name, "devices/diode", f'model=pd_pw2dn area="{area} pj={perimeter}"',
+            {"p": anode, "m": cathode}, reason)
 
 
 PWELL_MODEL = """.model pd_pw2dn d level=3 tlevc=1 area=1e12
@@ -92,14 +93,14 @@ PWELL_MODEL = """.model pd_pw2dn d level=3 tlevc=1 area=1e12
 + gap1=0.000473 gap2=1110"""
 
 WELLS = [
-    *pwell("DPWA", "GNA", "VDD", 900, 130, "p-well of M1A M2A M3A, 30 x 30 um in the deep n-well"),
-    *pwell("DPWB", "GNB", "VDD", 900, 130, "p-well of M1B M2B M3B"),
-    *well("DNWA", "model__parasitic__diode_ps2dn", "VSS", "GPA", 3600, 250,
-          "n-well of M4A M5A M6A, 60 x 60 um, ps2dn for ps2nw"),
-    *well("DNWB", "model__parasitic__diode_ps2dn", "VSS", "GPB", 3600, 250,
-          "n-well of M4B M5B M6B"),
-    *well("DDN", "model__parasitic__diode_ps2dn", "VSS", "VDD", 3000, 220,
-          "deep n-well around both p-wells and M7"),
+    pwell("DPWA", "GNA", "VDD", 900, 130, "p-well of M1A M2A M3A, 30 x 30 um in the deep n-well"),
+    pwell("DPWB", "GNB", "VDD", 900, 130, "p-well of M1B M2B M3B"),
+    well("DNWA", "model__parasitic__diode_ps2dn", "VSS", "GPA", 3600, 250,
+         "n-well of M4A M5A M6A, 60 x 60 um, ps2dn for ps2nw"),
+    well("DNWB", "model__parasitic__diode_ps2dn", "VSS", "GPB", 3600, 250,
+         "n-well of M4B M5B M6B"),
+    well("DDN", "model__parasitic__diode_ps2dn", "VSS", "VDD", 3000, 220,
+         "deep n-well around both p-wells and M7"),
 ]
 WELL_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("GNA", "inout"), ("GNB", "inout"),
               ("GPA", "inout"), ("GPB", "inout")]
