@@ -4,6 +4,7 @@
 * SETTINGS
 .param thr_offset=4.0m
 .param ramp=10u
+.param iref_delay=0
 
 XDUT vdd 0 inp inn vcm thr iref test ty flag pd_detector
 
@@ -12,7 +13,7 @@ Vvdd vdd 0 PWL(0 0 {ramp} {vdd})
 Vvcm vcm_mid 0 PWL(0 0 {ramp} {vdd / 2})
 Rvcm vcm_src vcm 100k
 Rthr thr_src thr 100k
-Iref iref 0 PWL(0 0 {ramp} 10n)
+Iref iref 0 PWL(0 0 {iref_delay} 0 {iref_delay + ramp} 10n)
 Rref iref 0 1G
 
 * FRONT END

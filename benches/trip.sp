@@ -16,8 +16,10 @@ Binp inp_src 0 V = v(vcm_src) + 0.5 * v(peak) * sin(6.283185307 * {frequency} * 
 Binn inn_src 0 V = v(vcm_src) - 0.5 * v(peak) * sin(6.283185307 * {frequency} * time)
 Vthr thr_src vcm_src {thr_offset}
 Vtest test_src 0 0
-Vty ty_src vcm_src 0
-Rty ty_src ty 1MEG
+* TY HELD AT VCM THROUGH 1 MOHM, OR AT A RAIL (0 FOR VSS, 1 FOR VDD) THROUGH 10 KOHM
+.param ty_level=-1
+Bty ty_src 0 V = {ty_level} < 0 ? v(vcm_src) : {ty_level} * v(vdd)
+Rty ty_src ty {ty_level < 0 ? 1MEG : 10k}
 
 .control
 set num_threads=1
