@@ -98,9 +98,14 @@ Test gates (R6)
 Averager
 --------
 
-- res_xhigh_po carries no corner spread in this PDK (res high and low give the same 2000 ohm/sq)
-  and loses its temperature coefficient in ngspice. The time constant came out 0.297 ms at tt,
-  ss 0 C and ff 70 C (``make block BENCH=averager``).
+- The block benches and ``make sim`` first loaded the nominal resistor and capacitor parameters at
+  every corner, because scripts/corner_header.sh picked only the res/cap corner file, which holds
+  the linear terms. The averager then showed 0.297 ms everywhere and we took res_xhigh_po for a
+  resistor without corner spread. The header now also loads the res and cap parameter sets of the
+  corner. The time constant is 0.297 ms with typical passives, 0.224 ms with res and cap low and
+  0.383 ms with res and cap high (``make block BENCH=averager`` at ss 0.54 V 0 C and
+  ff 0.66 V 70 C). signoff applies the passives' corner on its own, so the sign-off rows were
+  not affected.
 - ``.noise`` gives 0.17 uV total at AVGA, so the resistor body is silent there. By hand the
   thermal noise of 15 Mohm on 20 pF is kT/C, about 14 uV rms per side at 27 C. That is a
   hundred times below the hysteresis, so FLAG cannot toggle on it.

@@ -6,14 +6,15 @@ lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
 [ -d "$lib" ] || { echo "corner_header: no $lib" >&2; exit 1; }
 case $process in tt|ss|ff|sf|fs) ;; *) echo "corner_header: unknown process $process" >&2; exit 1;; esac
 rescap=res_${res}__cap_${cap}
+res_params=${res/typical/nom} cap_params=${cap/typical/nom}
 [ -f "$lib/rescap/$rescap.spice" ] || { echo "corner_header: no rescap corner $rescap" >&2; exit 1; }
 
 cat <<HEADER
 * $process, $vdd V, $temp C, $rescap
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include $lib/continuous/parameters_fet_$process.spice
-.include $lib/continuous/parameters_res_nom.spice
-.include $lib/continuous/parameters_cap_nom.spice
+.include $lib/continuous/parameters_res_$res_params.spice
+.include $lib/continuous/parameters_cap_$cap_params.spice
 .include $lib/continuous/models_global.spice
 .include $lib/continuous/models_fet.spice
 .include $lib/continuous/models_bjt.spice
