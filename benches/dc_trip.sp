@@ -98,6 +98,8 @@ if pos_rise > 0 & neg_rise > 0
 end
 echo "in_window = $&in_window"
 echo "released = $&released"
+let in_window_released = in_window * released
+echo "in_window_released = $&in_window_released"
 if pos_fall > pos_rise & neg_fall > neg_rise & pos_rise > 0 & neg_rise > 0
   echo "hysteresis_min_mv = $&hysteresis_min_mv"
   echo "hysteresis_max_mv = $&hysteresis_max_mv"
