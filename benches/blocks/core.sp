@@ -2,7 +2,8 @@ pd_mult_core DC gain and headroom
 .include header.spice
 .include cells.spice
 
-* One core per quadrant of X = Y = +-20 mV, and one at zero input for the headroom.
+* One core per quadrant of X = Y = +-20 mV, one at zero input for the headroom, and normal-mode
+* cores for the loss against the front end's source.
 .param vcm={vdd / 2}
 .param x=20m
 .param y=20m
@@ -29,6 +30,24 @@ Vxnm xn_m 0 {vcm + x / 2}
 Vyp y_p 0 {vcm + y}
 Vym y_m 0 {vcm - y}
 
+* NORMAL MODE, Y ON INP, X = +-20 MV, DIRECT AND THROUGH THE FRONT END'S 50 KOHM
+XNP vdd 0 xp_p xn_p xp_p oa_np ob_np gna_np gnb_np gpa_np gpb_np vbp vbn pd_mult_core
+XNM vdd 0 xp_m xn_m xp_m oa_nm ob_nm gna_nm gnb_nm gpa_nm gpb_nm vbp vbn pd_mult_core
+XWNP vdd 0 gna_np gnb_np gpa_np gpb_np pd_mult_wells
+XWNM vdd 0 gna_nm gnb_nm gpa_nm gpb_nm pd_mult_wells
+XSP vdd 0 inp_p inn_p inp_p oa_sp ob_sp gna_sp gnb_sp gpa_sp gpb_sp vbp vbn pd_mult_core
+XSM vdd 0 inp_m inn_m inp_m oa_sm ob_sm gna_sm gnb_sm gpa_sm gpb_sm vbp vbn pd_mult_core
+XWSP vdd 0 gna_sp gnb_sp gpa_sp gpb_sp pd_mult_wells
+XWSM vdd 0 gna_sm gnb_sm gpa_sm gpb_sm pd_mult_wells
+XS0 vdd 0 inp_0 inn_0 inp_0 oa_s0 ob_s0 gna_s0 gnb_s0 gpa_s0 gpb_s0 vbp vbn pd_mult_core
+XWS0 vdd 0 gna_s0 gnb_s0 gpa_s0 gpb_s0 pd_mult_wells
+Rinp_0 mid inp_0 50k
+Rinn_0 mid inn_0 50k
+Rinp_p xp_p inp_p 50k
+Rinn_p xn_p inn_p 50k
+Rinp_m xp_m inp_m 50k
+Rinn_m xn_m inn_m 50k
+
 .control
 set num_threads=1
 op
@@ -37,6 +56,21 @@ op
 let sum = (v(ob_pp) - v(oa_pp)) + (v(ob_mm) - v(oa_mm)) - (v(ob_pm) - v(oa_pm)) - (v(ob_mp) - v(oa_mp))
 let k_dc = sum / (4 * 0.02 * 0.02)
 echo "k_dc = $&k_dc"
+
+* FRONT-END LOSS
+* Normal mode gives (K/2) X^2 at each sign of X. The DC current of the pairs shifts the inputs,
+* so the zero is a core behind the same source.
+let norm_src = (v(ob_sp) - v(oa_sp)) + (v(ob_sm) - v(oa_sm)) - 2 * (v(ob_s0) - v(oa_s0))
+let norm = (v(ob_np) - v(oa_np)) + (v(ob_nm) - v(oa_nm)) - 2 * (v(ob) - v(oa))
+let k_normal = norm / (0.02 * 0.02)
+echo "k_normal = $&k_normal"
+let k_source = norm_src / (0.02 * 0.02)
+echo "k_source = $&k_source"
+let loss_pct = 100 * (1 - k_source / k_normal)
+echo "source_loss_pct = $&loss_pct"
+let x_core = (v(inp_p) - v(inn_p)) - (v(inp_0) - v(inn_0))
+let input_kohm = 100 * x_core / (0.02 - x_core)
+echo "input_kohm = $&input_kohm"
 
 * HEADROOM AT ZERO INPUT
 let source_mv = 1e3 * (v(vdd) - v(gna))
@@ -49,7 +83,7 @@ echo "m3_vds_mv = $&m3_mv"
 echo "m7_vgs_mv = $&m7_mv"
 let out_v = v(oa)
 echo "out_v = $&out_v"
-let supply_na = -1e9 * i(Vvdd) / 5
+let supply_na = -1e9 * i(Vvdd) / 10
 echo "supply_per_core_na = $&supply_na"
 .endc
 .end
