@@ -41,10 +41,49 @@ tester: netlist
 block: netlist
 	scripts/block.sh $(BENCH) $(CORNER) $(VDD) $(TEMP) $(RES) $(CAP)
 
-test: netlist
+# SIM BENCH AT EVERY PROCESS, SUPPLY AND TEMPERATURE EXTREME
+JOBS ?= 4
+.PHONY: corners mc
+corners: netlist
+	$(PYTHON) -m powerdetect.corners --netlists $(NETLISTS) --jobs $(JOBS)
+
+# DC TRIP OF EACH MISMATCH SAMPLE
+SEEDS ?= 40
+mc: netlist
+	$(PYTHON) -m powerdetect.montecarlo --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --samples $(SEEDS) \
+	  --signoff $(SIGNOFF)
+
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
-	@$(SIGNOFF) run signoff/powerdetect.toml; status=$$?; \
+	@status=0; \
+	  $(SIGNOFF) run signoff/powerdetect_core.toml || status=1; \
+	  $(SIGNOFF) run signoff/powerdetect.toml || status=1; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
+
+# CORE LAYOUT
+# The script is quick, so the layout is always redrawn from it.
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout drc lvs pex layout-png
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pd_mult_core.tcl >build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^well " build/layout/magic.log
+	@test -s build/layout/pd_mult_core.gds
+
+drc: layout build/netlist/pd_mult_core.spice
+	$(SIGNOFF) run signoff/powerdetect_core.toml --only drc
+
+lvs: layout build/netlist/pd_mult_core.spice
+	$(SIGNOFF) run signoff/powerdetect_core.toml --only lvs
+
+pex: layout build/netlist/pd_mult_core.spice
+	$(SIGNOFF) run signoff/powerdetect_core.toml --only pex
+	$(SIGNOFF) extract signoff/powerdetect_core.toml pd_mult_core
+
+layout-png: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/pd_mult_core.gds doc/pd_mult_core.png
