@@ -8,47 +8,70 @@ Core sizing sweeps (R1, R5)
 ---------------------------
 
 Before the whole detector ran, we swept the DTMOS pairs and the output diode M7 at DC with the
-bias cell on a 10 nA reference and VCM at VDD/2. ``make block BENCH=core`` repeats the final
-sizes: K from four cores at X = Y = +-20 mV, headroom from a fifth at zero input.
+bias cell on a 10 nA reference and VCM at VDD/2. ``make block BENCH=core CORNER=.. VDD=.. TEMP=..``
+repeats the final sizes on the schematic: K from four cores at X = Y = +-20 mV, K in normal mode
+behind the front end's 50 kohm (k_source), the input resistance, and the headroom of a fifth core
+at zero input.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - K (1/V)
-     - OUT (V)
+     - k_source (1/V)
+     - R_in (kohm)
      - VDD - GN (mV)
      - GP (mV)
      - M3 V_DS (mV)
      - M7 V_GS (mV)
-   * - ss 0.54 V 0 C
-     - 8.34
-     - 0.351
-     - 107
-     - 96
-     - 126
-     - 189
    * - tt 0.60 V 27 C
      - 8.03
-     - 0.451
+     - 8.09
+     - 8956
      - 187
-     - 235
-     - 207
-     - 149
+     - 234
+     - 208
+     - 148
+   * - ss 0.54 V 0 C
+     - 8.28
+     - 8.40
+     - 8917
+     - 107
+     - 95
+     - 127
+     - 188
    * - ff 0.66 V 70 C
-     - 6.39
-     - 0.531
-     - 285
+     - 6.45
+     - 6.26
+     - 2530
+     - 284
      - 327
      - 307
      - 129
-   * - ff 0.54 V 70 C
-     - 6.35
-     - 0.412
-     - 225
-     - 267
-     - 247
-     - 128
+   * - sf 0.54 V 70 C
+     - 6.59
+     - 6.57
+     - 7968
+     - 231
+     - 181
+     - 252
+     - 80
+   * - fs 0.54 V 70 C
+     - 6.11
+     - 5.09
+     - 886
+     - 188
+     - 269
+     - 213
+     - 184
+   * - sf 0.54 V 0 C
+     - 7.74
+     - 7.86
+     - 8898
+     - 147
+     - 57
+     - 166
+     - 149
 
 - In the first sweeps a pfet DTMOS diode for M7, sized for 2U_T of M3 headroom at ss 0 C, fell
   deep into its zero-bias region at ff 70 C, where its V_T drops by more than 0.2 V, so K would
@@ -56,11 +79,52 @@ sizes: K from four cores at X = Y = +-20 mV, headroom from a fifth at zero input
   spread is about half that of the pfet. It keeps V_GS above 4U_T at ff 70 C (table above).
 - M3 is two W/L 60/3 devices in series and M6 is five times M4, which lowers the shared source node
   so M3 keeps 126 mV at ss 0.54 V 0 C.
-- The pairs are the smallest W/L that meet the per-side headroom (200 for the NMOS, 300 for the
-  PMOS). A wider PMOS pair would raise its zero-bias current at ff 70 C and lower the input
-  resistance (R5).
+- The NMOS pair is the smallest W/L that meets its headroom (200). The PMOS pair runs at a
+  quarter of the pair current and is W/L 75 (next section).
 - M7 is an NMOS with its body on VDD, so OUTA and OUTB carry no well junction of their own and
   pd_mult_wells has no OUTA and OUTB ports.
+
+Core gain at the fast-pfet hot corner (R5)
+------------------------------------------
+
+- The detector tripped at 84.1 mV at fs 0.54 V 70 C and 85.2 mV at fs 0.66 V 70 C, with the
+  averaged difference at the trip at 4.9 mV as at tt, so K was low. The core behind the front
+  end's 50 kohm (``make block BENCH=core CORNER=fs VDD=0.54 TEMP=70``) showed the cause. The
+  W/L 300 pfet pair sat at V_SG = 1 mV, its zero-bias current of about 250 nA set the input
+  resistance to 296 kohm, and the source cut K from 5.9 to 2.9 1/V.
+- A narrower pfet pair at 10 nA lowered the sink headroom at sf 0.54 V 0 C from 58 to 43 mV
+  (W/L 150).
+- Fix: the sink MN runs the pfet pair at 2.5 nA (eight in series of two unit fingers) and the
+  pair is W/L 75, so V_SG at the cold corners is unchanged and the zero-bias current is a
+  quarter. The input resistance at fs 70 C is now 886 kohm and the loss 19 % (table above).
+- The nfet pair carries 10 nA and the pfet pair 2.5 nA, so 7.5 nA per half flows into the front
+  end. That shifts INP by 0.6 mV and INN by 0.2 mV, which the square law turns into a
+  negligible term.
+- The GP node now has a quarter of the conductance. The core's 5 kHz output is 4.6 % below its
+  500 Hz output at tt and 7 % at ss 0.54 V 0 C, against 1.5 % before. THR is set at tt, which
+  absorbs most of it.
+- A shorter M6 (W/L 750/0.5) gained 2 % of K at ss 0 C but cost 5 % at fs 70 C and raised the
+  core's offset, so M6 stays W/L 1500/1. Over 12 mismatch seeds the core's offset is 0.58 mV
+  sigma at tt and 0.57 mV at ss 0.54 V 0 C.
+- The sink of half A keeps 32 mV at sf 0.54 V 0 C with X/2 = 25 mV, below the 2U_T budget
+  (57 mV at zero input). K there is 13 % below its tt value at 0 C. A pair of W/L 100 would gain
+  7 mV but cost 6 % of K at fs 70 C, so we left it.
+
+Drawn core
+----------
+
+- ``make layout`` draws the core from layout/pd_mult_core.tcl with the PDK's device generators.
+  Each device is cut into equal unit fingers, and the units of halves A and B alternate in
+  common centroid per device row with dummies at the row ends. The NMOS units sit in p-well
+  islands inside one deep n-well, each strapped to its gate net, and the PMOS units in n-well
+  islands strapped to theirs. pd_mult_wells takes its junction areas and perimeters from these
+  wells (the script prints them).
+- The core's schematic no longer carries estimated wire loads. Every row of
+  signoff/powerdetect.toml runs with the extracted core (capacitance only), while the wells
+  stay schematic because Magic extracts no well diodes.
+- Magic's extraction adds the well area capacitance of GP and GN (0.47 and 0.20 pF), which
+  pd_mult_wells already carries as junction capacitance, so these nodes are loaded twice. That
+  is the conservative side. The extracted core lowers the 5 kHz gain by about 5 %.
 
 Well junction diodes in ngspice
 -------------------------------

@@ -38,25 +38,27 @@ HALF = [
     *series(["MPD{h}", "MPC{h}", "MPB{h}", "MPA{h}"], "pfet_01v8_lvt", 16, 2, 4, "GN{h}", "VBP", "VDD", "VDD",
             {0: "10 nA pair current; the area keeps the halves' currents within 4 % sigma",
              3: "four in series of four unit fingers: the W/L of the pd_bias unit, 16 times its area"}),
-    fet("M1{h}", "nfet_01v8_lvt", 200, 1, 5, "GN{h}", "GN{h}", "{v1}", "GN{h}",
+    fet("M1{h}", "nfet_01v8_lvt", 200, 1, 10, "GN{h}", "GN{h}", "{v1}", "GN{h}",
         "W/L 200 keeps V_GS near 0.16 V at ss 0 C so MP keeps 2U_T"),
-    fet("M2{h}", "nfet_01v8_lvt", 200, 1, 5, "GN{h}", "GN{h}", "Y", "GN{h}",
+    fet("M2{h}", "nfet_01v8_lvt", 200, 1, 10, "GN{h}", "GN{h}", "Y", "GN{h}",
         "same as M1"),
-    fet("M4{h}", "pfet_01v8_lvt", 300, 1, 8, "GP{h}", "GP{h}", "{v1}", "GP{h}",
-        "W/L 300 lifts GP above 2U_T for MN at ss 0 C"),
-    fet("M5{h}", "pfet_01v8_lvt", 300, 1, 8, "GP{h}", "GP{h}", "Y", "GP{h}",
+    fet("M4{h}", "pfet_01v8_lvt", 75, 1, 6, "GP{h}", "GP{h}", "{v1}", "GP{h}",
+        "W/L 75 at a quarter of M1's current: GP as high as W/L 300 gave at 10 nA, "
+        "with a quarter of the zero-bias current that loads the source at fs 70 C"),
+    fet("M5{h}", "pfet_01v8_lvt", 75, 1, 6, "GP{h}", "GP{h}", "Y", "GP{h}",
         "same as M4"),
-    *series(["MNA{h}", "MNB{h}", "MNC{h}", "MND{h}"], "nfet_01v8_lvt", 8, 4, 4, "GP{h}", "VBN", "VSS", "VSS",
-            {0: "four in series of four unit fingers: the W/L of the pd_bias unit, 16 times its area",
-             3: "10 nA pair current; the area keeps the halves' currents within 2 % sigma"}),
-    fet("M3A{h}", "nfet_01v8_lvt", 60, 3, 1, "OUT{h}", "GN{h}", "K{h}", "GN{h}",
+    *series(["MNA{h}", "MNB{h}", "MNC{h}", "MND{h}", "MNE{h}", "MNF{h}", "MNG{h}", "MNH{h}"],
+            "nfet_01v8_lvt", 4, 4, 2, "GP{h}", "VBN", "VSS", "VSS",
+            {0: "eight in series of two unit fingers: the pd_bias unit at a quarter of its W/L",
+             7: "2.5 nA pair current, 16 unit areas as in MP"}),
+    fet("M3A{h}", "nfet_01v8_lvt", 60, 3, 3, "OUT{h}", "GN{h}", "K{h}", "GN{h}",
         "two in series: W/L 10, 20 times weaker than M1, lowers S{h}"),
-    fet("M3B{h}", "nfet_01v8_lvt", 60, 3, 1, "K{h}", "GN{h}", "S{h}", "GN{h}",
+    fet("M3B{h}", "nfet_01v8_lvt", 60, 3, 3, "K{h}", "GN{h}", "S{h}", "GN{h}",
         "lower half of M3, 360 um2 in all for matching"),
-    fet("M6{h}", "pfet_01v8_lvt", 1500, 1, 38, "VSS", "GP{h}", "S{h}", "GP{h}",
-        "5 times M4, lowers S{h} so M3 keeps its V_DS"),
-    fet("M7{h}", "nfet_01v8_lvt", 76, 4, 2, "VDD", "VDD", "OUT{h}", "VDD",
-        "log diode: W/L 19 keeps V_GS at 4U_T at ff 70 C"),
+    fet("M6{h}", "pfet_01v8_lvt", 1500, 1, 60, "VSS", "GP{h}", "S{h}", "GP{h}",
+        "20 times M4 at 4 times its current, lowers S{h} so M3 keeps its V_DS"),
+    fet("M7{h}", "nfet_01v8_lvt", 80, 4, 4, "VDD", "VDD", "OUT{h}", "VDD",
+        "log diode: W/L 20 keeps V_GS at 4U_T at ff 70 C"),
 ]
 CORE = [tuple(field.format(h=h, v1=v1) if isinstance(field, str) else
               {pin: net.format(h=h, v1=v1) for pin, net in field.items()} for field in device)
@@ -64,12 +66,9 @@ CORE = [tuple(field.format(h=h, v1=v1) if isinstance(field, str) else
 CORE_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("XP", "in"), ("XN", "in"), ("Y", "in"),
               ("OUTA", "out"), ("OUTB", "out"), ("GNA", "out"), ("GNB", "out"),
               ("GPA", "out"), ("GPB", "out"), ("VBP", "in"), ("VBN", "in")]
-# estimated wire loads of a drawn core about 80 um across
-CORE_WIRES = [(net + h, "8f" if net in ("GN", "GP") else "4f" if net == "S" else "1f" if net == "K" else "6f")
-              for h in HALVES for net in ("GN", "GP", "S", "K", "OUT")]
 
 # WELL DIODES
-# areas in um2 and perimeters in um, from the planned wells of the drawn core
+# areas in um2 and perimeters in um, from the wells of layout/pd_mult_core.tcl (make layout prints them)
 # The kit's combined models have no ps2nw diode, so ps2dn stands in for n-well to substrate.
 def well(name, model, anode, cathode, area, perimeter, reason):
     return (name, "diode", f"model={model} area={area} perim={perimeter} spiceprefix=X",
@@ -93,14 +92,14 @@ PWELL_MODEL = """.model pd_pw2dn d level=3 tlevc=1 area=1e12
 + gap1=0.000473 gap2=1110"""
 
 WELLS = [
-    pwell("DPWA", "GNA", "VDD", 900, 130, "p-well of M1A M2A M3A, 30 x 30 um in the deep n-well"),
-    pwell("DPWB", "GNB", "VDD", 900, 130, "p-well of M1B M2B M3B"),
-    well("DNWA", "model__parasitic__diode_ps2dn", "VSS", "GPA", 3600, 250,
-         "n-well of M4A M5A M6A, 60 x 60 um, ps2dn for ps2nw"),
-    well("DNWB", "model__parasitic__diode_ps2dn", "VSS", "GPB", 3600, 250,
-         "n-well of M4B M5B M6B"),
-    well("DDN", "model__parasitic__diode_ps2dn", "VSS", "VDD", 3000, 220,
-         "deep n-well around both p-wells and M7"),
+    pwell("DPWA", "GNA", "VDD", 1211, 373, "p-well islands of M1A M2A M3A, six in the deep n-well"),
+    pwell("DPWB", "GNB", "VDD", 1211, 373, "p-well islands of M1B M2B M3B"),
+    well("DNWA", "model__parasitic__diode_ps2dn", "VSS", "GPA", 2664, 656,
+         "n-well islands of M4A M5A M6A, ten, ps2dn for ps2nw"),
+    well("DNWB", "model__parasitic__diode_ps2dn", "VSS", "GPB", 2664, 656,
+         "n-well islands of M4B M5B M6B"),
+    well("DDN", "model__parasitic__diode_ps2dn", "VSS", "VDD", 5759, 326,
+         "deep n-well around the p-well islands and M7"),
 ]
 WELL_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("GNA", "inout"), ("GNB", "inout"),
               ("GPA", "inout"), ("GPB", "inout")]
@@ -122,19 +121,34 @@ BIAS_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("IREF", "inout"), ("VBP", "ou
 BIAS_WIRES = [("IREF", "5f"), ("VBP", "20f"), ("VBN", "20f")]
 
 # TEST MULTIPLEXER
+# The TY path is a T-switch: while TEST is low, MCL holds its midpoint MID at VDD, so MTN's
+# off current goes to VDD and MYN sits off with V_GS = -V(Y) and its body reversed as well.
+# A pfet in the TY path would leak at V_SG = 0 from MID (2 uA at ff 0.66 V 70 C), hence nfets only.
+# The lvt nfet's halo makes L = 0.5 um conduct better at mid-rail than L = 0.15 um.
 TESTMUX = [
     fet("MINN", "nfet_01v8_lvt", 1, 0.15, 1, "TESTB", "TEST", "VSS", "VSS", "TEST inverter"),
-    fet("MINP", "pfet_01v8_lvt", 2, 0.35, 1, "TESTB", "TEST", "VDD", "VDD",
-        "TEST inverter, drives the switch wells"),
-    fet("MSN", "nfet_01v8_lvt", 72, 0.15, 8, "SIG", "TESTB", "Y", "TESTB",
-        "DTMOS in its own p-well: R_on below 90 kohm at ss 0.54 V 0 C"),
+    fet("MINP", "pfet_01v8_lvt", 2, 0.5, 1, "TESTB", "TEST", "VDD", "VDD",
+        "TEST inverter, drives the SIG gate's p-well; L = 0.5 cuts its off current in test mode tenfold"),
+    fet("MSN", "nfet_01v8_lvt", 72, 0.5, 8, "SIG", "TESTB", "Y", "TESTB",
+        "DTMOS in its own p-well, W/L 144: 64 kohm with MSP at ss 0.54 V 0 C, 48 kohm at sf 0 C"),
     fet("MSP", "pfet_01v8_lvt", 72, 0.35, 8, "SIG", "TEST", "Y", "TEST",
-        "DTMOS, halves R_on at mid-rail"),
-    fet("MTN", "nfet_01v8_lvt", 72, 0.15, 8, "TY", "TEST", "Y", "TEST", "same as MSN"),
-    fet("MTP", "pfet_01v8_lvt", 72, 0.35, 8, "TY", "TESTB", "Y", "TESTB", "same as MSP"),
+        "DTMOS, carries most of the current at ss 0 C"),
+    fet("MTN", "nfet_01v8_lvt", 144, 0.5, 16, "TY", "TEST", "MID", "TEST",
+        "TY side of the T-switch, 35 kohm at ss 0.54 V 0 C; its off current, 2.5 nA at most, flows from MCL to TY"),
+    fet("MYN", "nfet_01v8_lvt", 144, 0.5, 16, "MID", "TEST", "Y", "TEST",
+        "Y side of the T-switch, same as MTN; off by -V(Y), leaks pA into Y"),
+    fet("MCL", "pfet_01v8_lvt", 1, 1, 1, "MID", "TEST", "VDD", "VDD",
+        "midpoint clamp, holds MID within 1 mV of VDD; L = 1 keeps its test-mode leak near 1 nA"),
+    pwell("DPWS", "TESTB", "VDD", 144, 48, "p-well of MSN, 12 x 12 um in the deep n-well"),
+    pwell("DPWT", "TEST", "VDD", 480, 104, "shared p-well of MTN and MYN, 12 x 40 um"),
+    well("DNWS", "model__parasitic__diode_ps2dn", "VSS", "TEST", 121, 44,
+         "n-well of MSP, 11 x 11 um, ps2dn for ps2nw"),
+    well("DNWV", "model__parasitic__diode_ps2dn", "VSS", "VDD", 40, 26, "n-well of MINP and MCL"),
+    well("DDNT", "model__parasitic__diode_ps2dn", "VSS", "VDD", 1200, 160,
+         "deep n-well around both p-wells"),
 ]
 TESTMUX_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("TEST", "in"), ("SIG", "in"), ("TY", "in"), ("Y", "out")]
-TESTMUX_WIRES = [("TESTB", "3f"), ("Y", "10f")]
+TESTMUX_WIRES = [("TESTB", "3f"), ("Y", "10f"), ("MID", "3f")]
 
 # AVERAGER
 # res_xhigh_po at W = 0.35 um is about 7.4 kohm per um: 10 segments of 200 um give 15 Mohm.
@@ -158,10 +172,10 @@ AVERAGER_PORTS = [("INA", "in"), ("INB", "in"), ("AVGA", "out"), ("AVGB", "out")
 AVERAGER_WIRES = [("AVGA", "10f"), ("AVGB", "10f")]
 
 CELLS = {
-    "pd_mult_core": (CORE_PORTS, CORE, CORE_WIRES, 16),
+    "pd_mult_core": (CORE_PORTS, CORE, [], 16),  # drawn: its wires come from the extraction
     "pd_mult_wells": (WELL_PORTS, WELLS, [], 5, PWELL_MODEL),
     "pd_bias": (BIAS_PORTS, BIAS, BIAS_WIRES, 5),
-    "pd_testmux": (TESTMUX_PORTS, TESTMUX, TESTMUX_WIRES, 6),
+    "pd_testmux": (TESTMUX_PORTS, TESTMUX, TESTMUX_WIRES, 6, PWELL_MODEL),
     "pd_averager": (AVERAGER_PORTS, AVERAGER, AVERAGER_WIRES, 14),
 }
 

@@ -1,0 +1,5 @@
+* run at ss, 0.54 V, 0 C, res high, cap high
+.param MC_MM_SWITCH=1
+.option seed=13 
+.temp 0.0
+.param vdd=0.54
