@@ -13,7 +13,7 @@ Vvdd vdd 0 PWL(0 0 {ramp} {vdd})
 Vvcm vcm_mid 0 PWL(0 0 {ramp} {vdd / 2})
 Rvcm vcm_src vcm 100k
 Rthr thr_src thr 100k
-Iref iref 0 PWL(0 0 {iref_delay} 0 {iref_delay + ramp} 10n)
+Iref iref 0 PWL({iref_delay} 0 {iref_delay + ramp} 10n)
 Rref iref 0 1G
 
 * FRONT END
