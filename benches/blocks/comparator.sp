@@ -55,11 +55,22 @@ Bsign sign 0 v = v(cm) - (v(thr) - v(ref) + v(sweep)) / 2
 XDUT vdd 0 sigp sign thr ref vbn out pd_comparator
 Cflag out 0 20f
 
+* NO BIAS
+* A second comparator with its VBN diode unfed and its own supply sees THR - REF and no
+* signal, as the detector does while its reference is late.
+Vvdd0 vdd0 0 pwl(0 0 10u {vdd})
+XNOBIAS vbn0 vbn0 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDUT0 vdd0 0 cm cm thr ref vbn0 out0 pd_comparator
+Cflag0 out0 0 20f
+
 .tran 10u {t_stop} 0 10u
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(sigp) v(sign) v(thr) v(ref) i(Vvdd)
+save v(vdd) v(out) v(sigp) v(sign) v(thr) v(ref) i(Vvdd) v(out0)
+save v(xdut.diode) v(xdut.first) v(xdut.well) v(xdut.sigtail) v(xdut.thrtail)
+save @m.xdut.xmld2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmxd2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xmlf2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmxf2.msky130_fd_pr__pfet_01v8_lvt[id]
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let input = v(sigp) - v(sign) - (v(thr) - v(ref))
@@ -117,6 +128,53 @@ let gain_ratio = (trip_high_mv - trip_low_mv) / (1e3 * (thr_high - thr_low))
 echo "trip_low_mv = $&trip_low_mv"
 echo "trip_high_mv = $&trip_high_mv"
 echo "gain_ratio = $&gain_ratio"
+
+* LOAD AT THE RISING TRIP
+* FIRST sits within a few mV of DIODE there, so the load devices run at nearly one current
+* density and the ratio of cross-coupled to diode current is the ratio of their
+* transconductances, the positive feedback of the load.
+let supply = v(vdd)[length(v(vdd)) - 1]
+let diode_drop = supply - v(xdut.diode)
+let signal_drain = v(xdut.diode) - v(xdut.sigtail)
+let threshold_drain = v(xdut.diode) - v(xdut.thrtail)
+let well_gap = v(xdut.well) - v(xdut.diode)
+let id_diode = @m.xdut.xmld2.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_cross_diode = @m.xdut.xmxd2.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_first = @m.xdut.xmlf2.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_cross_first = @m.xdut.xmxf2.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran at_diode_drop find diode_drop at=$&t_up
+meas tran at_signal_drain find signal_drain at=$&t_up
+meas tran at_threshold_drain find threshold_drain at=$&t_up
+meas tran at_signal_tail find v(xdut.sigtail) at=$&t_up
+meas tran at_threshold_tail find v(xdut.thrtail) at=$&t_up
+meas tran at_well_gap find well_gap at=$&t_up
+meas tran at_id_diode find id_diode at=$&t_up
+meas tran at_id_cross_diode find id_cross_diode at=$&t_up
+meas tran at_id_first find id_first at=$&t_up
+meas tran at_id_cross_first find id_cross_first at=$&t_up
+let load_vsd_mv = 1e3 * at_diode_drop
+let pair_vds_mv = 1e3 * at_signal_drain
+let threshold_pair_vds_mv = 1e3 * at_threshold_drain
+let tail_vds_mv = 1e3 * at_signal_tail
+let threshold_tail_vds_mv = 1e3 * at_threshold_tail
+let well_above_drain_mv = 1e3 * at_well_gap
+let feedback_ratio = at_id_cross_diode / at_id_diode
+let feedback_first = at_id_cross_first / at_id_first
+if feedback_first > feedback_ratio
+  let feedback_ratio = feedback_first
+end
+echo "load_vsd_mv = $&load_vsd_mv"
+echo "pair_vds_mv = $&pair_vds_mv"
+echo "threshold_pair_vds_mv = $&threshold_pair_vds_mv"
+echo "tail_vds_mv = $&tail_vds_mv"
+echo "threshold_tail_vds_mv = $&threshold_tail_vds_mv"
+echo "well_above_drain_mv = $&well_above_drain_mv"
+echo "feedback_ratio = $&feedback_ratio"
+
+* NO BIAS, FROM THE END OF THE SUPPLY RAMP
+meas tran nobias_max max v(out0) from=10u to=$&t_stop
+let nobias_out_pct = 100 * nobias_max / supply
+echo "nobias_out_pct = $&nobias_out_pct"
 
 * STEP PAST THE TRIP
 meas tran t_rise when v(out)=$&half rise=1 from=$&t_step

@@ -11,7 +11,7 @@ pd_comparator trip points, hysteresis and gain ratio with mismatch, one seed a r
 .param thr_low=2m             $ THR - REF for the gain ratio
 .param thr_high=6m
 .param sweep_span=5m          $ wide enough for 4 sigma of offset
-.param sweep_rate=0.025       $ mV/ms, lag below 0.05 mV
+.param sweep_rate=0.05        $ mV/ms, lag below 0.05 mV
 
 * TIMING
 .param t_start=1m
@@ -58,6 +58,8 @@ Cflag out 0 20f
 .control
 set num_threads=1
 save v(vdd) v(out) v(sigp) v(sign) v(thr) v(ref) i(Vvdd)
+save @m.xdut.xmld2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmxd2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xmlf2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmxf2.msky130_fd_pr__pfet_01v8_lvt[id]
 run
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let input = v(sigp) - v(sign) - (v(thr) - v(ref))
@@ -88,6 +90,22 @@ echo "trip_up_mv = $&trip_up_mv"
 echo "trip_down_mv = $&trip_down_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "offset_mv = $&offset_mv"
+
+* POSITIVE FEEDBACK OF THE LOAD AT THE RISING TRIP
+let id_diode = @m.xdut.xmld2.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_cross_diode = @m.xdut.xmxd2.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_first = @m.xdut.xmlf2.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_cross_first = @m.xdut.xmxf2.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran at_id_diode find id_diode at=$&t_up
+meas tran at_id_cross_diode find id_cross_diode at=$&t_up
+meas tran at_id_first find id_first at=$&t_up
+meas tran at_id_cross_first find id_cross_first at=$&t_up
+let feedback_ratio = at_id_cross_diode / at_id_diode
+let feedback_first = at_id_cross_first / at_id_first
+if feedback_first > feedback_ratio
+  let feedback_ratio = feedback_first
+end
+echo "feedback_ratio = $&feedback_ratio"
 
 * GAIN RATIO
 * Shift of the SIGP - SIGN trip against a 4 mV shift of THR - REF, from the
