@@ -5,6 +5,8 @@
 .param thr_offset=4.0m
 .param ramp=10u
 .param iref_delay=0
+.param iref_rise={ramp}        $ rise time of the reference current
+.param ref_resistance=1G      $ leak across the IREF pin, 1e15 for a pin left open
 
 XDUT vdd 0 inp inn vcm thr iref test ty flag pd_detector
 
@@ -13,8 +15,8 @@ Vvdd vdd 0 PWL(0 0 {ramp} {vdd})
 Vvcm vcm_mid 0 PWL(0 0 {ramp} {vdd / 2})
 Rvcm vcm_src vcm 100k
 Rthr thr_src thr 100k
-Iref iref 0 PWL({iref_delay} 0 {iref_delay + ramp} 10n)
-Rref iref 0 1G
+Iref iref 0 PWL({iref_delay} 0 {iref_delay + iref_rise} 10n)
+Rref iref 0 {ref_resistance}
 
 * FRONT END
 Rinp inp_src inp 50k

@@ -159,6 +159,35 @@ Test gates (R6)
   square law turns into a negligible term, and it raises the supply current only at the hot
   corner.
 
+Test multiplexer with TY at a rail
+----------------------------------
+
+- With the TY pin at VDD in normal mode, the unselected TY gate passed 2.1 uA into SIG at
+  ff 0.66 V 70 C (27 nA with TY at VSS). Through the 50 kohm source that lifts INP by about
+  100 mV, and FLAG was high from power-up (quiet level 100.6 % of VDD, response bench with
+  ty_level=1 at ff_hot). Every bench had held TY at VCM, where the off gate has no voltage
+  across it. The leak is the lvt pfet at V_SG = 0, about 48 nA per um at L = 0.35 um and
+  ff 70 C.
+- Fix: the TY path is a T-switch of two nfets in series (MTN from TY to MID, MYN from MID to Y,
+  W/L 144/0.5, bodies on TEST), and a small pfet MCL holds MID at VDD while TEST is low. MTN's
+  off current flows from VDD into the TY pin (2.5 nA at most, sf 0.66 V 70 C), and MYN stays off
+  with V_GS = -V(Y) and its p-well reversed. The path has no pfet, because one with its gate at
+  VDD would leak from MID in the same way.
+- ``make block BENCH=testmux`` gives MYN's channel current into Y of at most 0.5 pA with TY at
+  either rail, and the current drawn from SIG moves by less than 0.04 pA. In the whole detector
+  TY at VSS and at VDD give the same trip to within 3 uV at every process and extreme (rows
+  trip_ty_rails and quiet_ty_rails).
+- The lvt nfet conducts better at mid-rail with a longer channel, because its halo raises the
+  threshold of short channels: a 10 um DTMOS nfet passes 1 mV at mid-rail through 11.4 Mohm at
+  L = 0.15 um and 2.1 Mohm at L = 0.5 um (ss 0.54 V 0 C). The SIG gate's nfet moved to
+  L = 0.5 um too, which lowered its R_on from 77 to 64 kohm at ss 0.54 V 0 C and from 98 to
+  48 kohm at sf 0.54 V 0 C. At ss 0 C most of the SIG gate's current flows in its DTMOS pfet
+  (590 kohm for 10 um), not in the nfet as assumed in the previous section.
+- The test gates' wells are now in the schematic: pd_pw2dn on both p-wells, the PDK's ps2dn on
+  MSP's n-well, on the n-well of MINP and MCL and on the deep n-well. The TEST inverter draws
+  1.2 nA at ff 0.66 V 70 C beside the 32 nA that the SIG gate's forward-biased p-well passes
+  into SIG.
+
 Averager
 --------
 
@@ -180,27 +209,91 @@ Comparator
 ----------
 
 - A cross-coupled load set near latching gives hysteresis that load mismatch swamps. The
-  hysteresis is a 1/96 share of the load current that the output steers into one side of the
-  mirror, so it is a current ratio and holds at 1.19 to 1.30 mV over 30 mismatch seeds at
-  ss 0.54 V 0 C (``make block BENCH=comparator_mc``).
-- A plain pfet load could not meet both the drain headroom at ss 0 C and 4U_T of V_SD at ff 70 C.
-  The load is a DTMOS pfet mirror, whose V_SG moves 0.23 V between the corners instead of 0.31 V.
-- Without a matching n-well on FIRST, the well leakage of the load at ff 70 C shifted the offset
-  by -0.6 mV and OUT glitched high for 100 us after power-up. A dummy well of the same area on
-  FIRST cancels both.
+  hysteresis is therefore a small current that the output steers into one side of the load, so
+  it is a current ratio that V_T mismatch does not move to first order.
 - The comparator trips where the two pairs' currents balance, so the ratio of its two gains sets
-  how THR maps onto SIGP - SIGN. Without mismatch it is 0.99 to 1.01 at tt, ss 0 C and ff 70 C.
-  Over 20 mismatch seeds at ss 0.54 V 0 C it scattered by 4.7 % sigma, set by the match of the
-  two tail currents. Tails of four times the gate area (16 fingers of the VBN unit each) halved
-  that to 2.4 % (``make block BENCH=comparator_mc``, seeds 1 to 20). The comparator draws 25 to
-  27 nA.
-- The load's DTMOS bodies sit on DIODE, so each load source junction is forward-biased by the
-  load's V_SG. With a slow pfet at 70 C that junction current unbalances the mirror. At sf the
-  offset reaches 10 mV at 70 C, at ss 70 C the comparator block bench finds no trip within its
-  sweep (``make block BENCH=comparator CORNER=ss VDD=0.66 TEMP=70``), and tt 70 C already shows
-  1.0 mV. In the whole detector this lifts the ss trip at 70 C to 77.6 and 78.3 mV, against the
-  80 mV limit of the corner rows (``signoff run signoff/powerdetect.toml``). The corners are not
-  closed yet, and this is the first thing to mend there.
+  how THR maps onto SIGP - SIGN. Over 20 mismatch seeds at ss 0.54 V 0 C it first scattered by
+  4.7 % sigma, set by the match of the two tail currents. Tails of four times the gate area
+  (16 fingers of the VBN unit each) halved that to 2.4 % (``make block BENCH=comparator_mc``).
+- The first load was a DTMOS pfet mirror, chosen because its V_SG moves 0.23 V between ss 0 C
+  and ff 70 C instead of 0.31 V. Its bodies sat on DIODE, so the forward-biased source junctions
+  of the load, M2D, M2F and the 12-device hysteresis stack fed DIODE alone. At 70 C with a slow
+  pfet this gave +4.1 mV of offset at ss 0.66 V and +9.6 mV at sf 0.66 V (comparator block
+  bench, THR swept over +-14 mV), and hysteresis of 0.93 and 0.23 mV. In the whole detector the
+  ss trip at 70 C rose to 78.3 mV, and at sf 0.54 V 70 C FLAG rose only near 130 mV peak. A
+  dummy n-well on FIRST had balanced the reverse leakage only.
+- Fix: plain lvt diode loads (MLD, MLF) and a cross-coupled pair (MXD, MXF) at 3/4 of the
+  diodes, 12 against 16 fingers, share one n-well on the node WELL with M2D and M2F. A replica
+  DTMOS diode (MWR, 2.5 nA from four VBN units) holds WELL 5 to 30 mV above the load drains, so
+  the forward junction current of the sources goes into the replica and the drain junctions
+  stay reversed. The hysteresis current is a 0.1 nA nfet sink (five W/L 0.5/20 in series from
+  VBN, 1/100 of the unit) that two nfet switches steer into FIRST (OUT low) or DIODE (OUT high).
+  Every junction there is n+ on the substrate and stays reverse-biased. The offset is now +0.01
+  and +0.02 mV at ss and sf 0.66 V 70 C, and -0.25 to +0.72 mV at every process and extreme
+  (``make block BENCH=comparator`` at the five processes, 0.54 and 0.66 V, 0 and 70 C).
+- The cross-coupled pair carries 0.75 to 0.77 of the diode current at every process and
+  extreme, and at most 0.80 over 40 mismatch samples each at ss 0.54 V 0 C and sf 0.54 V 0 C
+  (``make block BENCH=comparator_mc``), so no corner or sample latches. The block bench prints
+  this ratio from the operating point at the trip.
+- With the signal pair near triode (sf, SIGP - SIGN common mode close to VDD), the first stage
+  gain fell below 1 and SECOND moved almost linearly. OUT, then taken from SECOND, sat in its
+  inverter's linear region, which left 0.03 mV of hysteresis in the block bench with the common
+  mode 80 mV below VDD and 0.31 mV in quadrants at sf 0.54 V 70 C. Fix: OUT is driven from
+  STATEB, which follows the regenerative state, and gives 1.68 mV there.
+- The new second stage left SECOND low during the 10 us supply ramp, so FLAG read up to 47 % of
+  VDD at the end of the ramp (late_bias, tt 0.54 V 70 C). Fix: CSTART, an 8 x 8 um MIM cap from
+  VDD to SECOND, holds OUT low through the ramp.
+- Two second-stage devices per side gave 1.34 mV of offset sigma at sf 0.54 V 0 C, where the
+  first stage gain is lowest. Four in series per side (1600 and 640 um2) give 0.66 mV. At
+  ss 0.54 V 0 C the sigma is 0.44 mV (40 samples each, ``make block BENCH=comparator_mc``).
+- The budget of 4U_T on the load's V_SD is missed at fs 70 C (79 mV, 2.7U_T) and that of 2U_T on
+  the signal pair's drain at sf 0.54 V 0 C (24 mV). With lvt pfet loads the spread from sf to fs
+  leaves no common window. The comparator still works at both points (offset at most 0.72 mV,
+  hysteresis 1.05 to 1.79 mV), and the rows that cover it are met there.
+- The comparator draws 26.2 to 31.4 nA (27.5 nA at tt), about 2.5 nA more than before for the
+  replica.
+
+Reference absent or late
+------------------------
+
+- With the IREF pin open at tt and 20 mV peak applied, FLAG was high 5 ms and 20 ms after
+  power-up and fell only after about 50 ms. Without bias every current of the comparator is
+  leakage, and SECOND floated between two off stacks.
+- The late_bias bench applies the reference 5 ms after the supply. The fixture keeps its 1 Gohm
+  across the IREF source, which leaves the comparator a few percent of its bias, and with
+  CSTART the bench then stays below 1.5 % of VDD everywhere. With VBN left unfed (the
+  comparator block bench's nobias_out_pct) OUT still rose to VDD at tt 70 C, ff and fs, because
+  the default was a pfet leakage against an nfet leakage.
+- First fix: a bias-present detector. NOBIAS is pulled up by eight W/L 0.42/20 pfets in series
+  with their gates on VSS and pulled down by four VBN units (MBD). Biased, MBD can sink 40 nA
+  against at most 8 nA of the pull-up, so NOBIAS sits near VSS. Without VBN, MBD leaks pA and
+  NOBIAS rises to VDD. It first acted on FIRST through a W/L 0.42/20 nfet to VSS. That held
+  FIRST low, but through the signal and threshold pairs, whose sources follow the lower drain
+  when the tails are off, it dragged DIODE down with it. Both second-stage pfets then ran fully
+  on and the second stage's own imbalance decided. At sf 0.54 V 0 C, where the 1 Gohm leaves
+  about 2 % of the bias, NOBIAS released at about 0.5 % and OUT went high; the cross-coupled
+  pair and the steered current then held it high up to about 3.5 % of the bias. late_bias read
+  100 % of VDD at sf 0 C (``signoff sim signoff/powerdetect.toml late_bias --corner sf_hot``).
+- Fix: MBF, now W/L 1/0.5, pulls STATE to VSS, against MS1P's W/L 0.42/4, so OUT stays low
+  and the steering stays in its OUT-low state while the first stage settles where its own
+  currents put it. A comparator on a bias ramped from 0 to 10 nA in 36 ms, with THR - REF at
+  4 mV and no signal, kept OUT low at the five processes, 0.54 and 0.66 V and 0 and 70 C (a
+  run of the comparator alone outside the benches). late_bias is now at most 1.17 % of VDD at
+  every corner and extreme, and the new row late_bias_open_pin, with the pin open (1e15 ohm)
+  until a reference that rises in 10 us or in 5 ms, at most 1.17 % at the five corners
+  (``signoff sim signoff/powerdetect.toml late_bias`` at each corner, core extracted).
+- The pull-up costs 1.4 nA at tt and 6.6 to 7.5 nA at ff and fs 0.66 V 70 C. Without bias, MS1P
+  and MBF draw more while SECOND is low, which lasts only while the reference is absent.
+
+Hysteresis measurement
+----------------------
+
+- The quadrants bench read hysteresis on a 0.5 mV/ms THR sweep against a comparator delay near
+  0.33 ms, which inflated it (1.10 mV there against 0.93 mV on a slower sweep). The bench now
+  finds both trips with a fast sweep, holds them, and crosses each again at 0.02 mV/ms from
+  0.8 mV outside. At ff 0.66 V 70 C the sweep rates 0.02 and 0.01 mV/ms give 1.809 and
+  1.783 mV, 0.026 mV apart (``signoff sim signoff/powerdetect.toml quadrants --corner ff_hot
+  --at slow_rate=0.02,0.01``, with the core extracted).
 
 Mismatch at ss 0.54 V 0 C
 ------------------------
@@ -217,6 +310,58 @@ Mismatch at ss 0.54 V 0 C
   about 0.6 mV. THR - VCM went from 3.7 to 4.0 mV to hold the tt trip at 53 mV, which also widens
   the release margin. The full run now has all 40 samples in the window and released, with 1.39
   to 1.49 mV of hysteresis.
+
+Crossings of process, supply, temperature and passives
+------------------------------------------------------
+
+Each block's own bench ran once at ss 0.54 V 0 C and ff 0.54 V 70 C with typical passives, and
+with the passives' corner opposite to the transistors': ss with res and cap low, ff with res and
+cap high (``make block BENCH=NAME CORNER=ss VDD=0.54 TEMP=0 RES=low CAP=low`` and so on, on the
+schematic, outside CI). None failed. The figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Bench
+     - ss 0.54 V 0 C
+     - ss, res and cap low
+     - ff 0.54 V 70 C
+     - ff, res and cap high
+   * - averager
+     - tau 0.297 ms
+     - tau 0.224 ms
+     - tau 0.297 ms
+     - tau 0.383 ms
+   * - bias
+     - source 9.58, sink 8.78 nA
+     - 9.59, 8.78 nA
+     - 11.27, 11.16 nA
+     - 11.27, 11.16 nA
+   * - core
+     - K 8.28 /V, R_in 8.9 Mohm
+     - same
+     - K 6.41 /V, R_in 2.5 Mohm
+     - same
+   * - comparator
+     - offset +0.07 mV, hysteresis 1.08 mV, ratio 0.772, no-bias OUT 0.81 %
+     - +0.07 mV, 1.07 mV, 0.771, 0.94 %
+     - -0.04 mV, 1.78 mV, 0.753, 0.003 %
+     - -0.04 mV, 1.78 mV, 0.753, 0.003 %
+   * - testmux
+     - SIG offset 0.0003 mV, TY leak into Y 0.1 fA
+     - same
+     - SIG offset 0.004 mV, TY leak 0.35 pA
+     - same
+   * - pwell_diode
+     - -99.99 mV
+     - same
+     - -99.95 mV
+     - same
+
+The passives move only the averager's time constant. The core, comparator, test gates and bias
+hold no resistor, and their capacitors only set edges, so their figures do not change with the
+passives' corner.
 
 Averager false solution
 -----------------------

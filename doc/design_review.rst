@@ -60,8 +60,8 @@ rows, ``make block BENCH=...`` for block benches).
    * - R8
      - A cross-coupled load loses its hysteresis at ff 70 C, and ripple then toggles FLAG
      - medium
-     - Hysteresis from a steered share of the load current, no latch. Load budgeted for 4U_T
-       at ff 70 C
+     - Hysteresis from a steered current, with the cross-coupled pair held at 3/4 of the diode
+       loads so it never latches. Load budgeted for 4U_T at ff 70 C
      - flag_edges, flag_edges_corners, hysteresis, hysteresis_corners
    * - R9
      - Mismatch constants taken as pair constants leave the offset 1.4 times larger
@@ -91,8 +91,8 @@ A second reading of the plan found three more cases.
      - Load mismatch of a cross-coupled pair swamps 1 to 2 mV of hysteresis, so one chip in seven
        has none
      - medium
-     - Hysteresis from a 1/96 share of the load current steered by the output, a current ratio
-       that V_T mismatch does not move to first order
+     - Hysteresis from a 0.1 nA current steered by the output, a current ratio that V_T mismatch
+       does not move to first order
      - hysteresis_mismatch_min, hysteresis_mismatch_max; comparator_mc block bench
    * - C3
      - VCM at VDD/2 on the chip but up to 40 mV higher for the designers starves half A's sink at
@@ -100,3 +100,67 @@ A second reading of the plan found three more cases.
      - medium
      - VCM is VDD/2 within 10 mV, and both sides are sized for it
      - trip_vcm and dc_trip_vcm at ss 0.54 V 0 C with VCM at both limits
+
+A review of the landed netlists, with block benches and whole-detector runs at single corners and
+the two skewed corners sf_hot and fs_hot added, found six more cases. Their figures before the fix
+come from the schematic. The rows named in the last column run with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The DTMOS load's source junctions feed DIODE alone when forward-biased, so the
+       comparator's offset reaches +4.1 mV at ss 0.66 V 70 C and +9.6 mV at sf 0.66 V 70 C. At
+       sf 0.54 V 70 C FLAG rises only near 130 mV peak
+     - high
+     - Plain lvt diode loads and cross-coupled pair in one n-well held by a replica DTMOS diode,
+       so no forward junction current reaches DIODE or FIRST
+     - trip_corners, flag_rise and test_sign at sf_hot and every extreme; comparator block bench
+       at the five processes and extremes (offset -0.25 to +0.72 mV)
+   * - D2
+     - With TY at VDD in normal mode the off TY gate passes 2.1 uA into INP at ff 0.66 V 70 C,
+       and FLAG sticks high. Every bench held TY at VCM
+     - high
+     - T-switch of two nfets with its midpoint held at VDD while TEST is low. No pfet in the TY
+       path
+     - trip_ty_rails and quiet_ty_rails at the five corners; testmux block bench (at most 0.5 pA
+       into Y)
+   * - D3
+     - The hysteresis stack's inner nodes are forward-biased into DIODE, so hysteresis falls to
+       0.23 mV at sf 0.66 V 70 C. The 0.5 mV/ms sweep inflated the reading
+     - medium
+     - A 0.1 nA nfet sink, steered by two nfet switches, whose junctions stay reversed. Slow
+       windows of 0.02 mV/ms around each trip
+     - hysteresis and hysteresis_corners at every corner and extreme, hysteresis_mismatch_min and
+       _max; the run at 0.02 and 0.01 mV/ms in the design notes (0.026 mV apart)
+   * - D4
+     - At fs 0.54 V 70 C the W/L 300 pfet pair's zero-bias current sets the core's input
+       resistance to 296 kohm, and the 50 kohm source halves K. Trip 84.1 mV
+     - high
+     - The pfet pair runs at 2.5 nA with W/L 75, a quarter of the zero-bias current at the same
+       cold headroom
+     - trip_corners at fs_hot and its extremes; core block bench (R_in 886 kohm at fs 70 C)
+   * - D5
+     - With the reference absent after power-up and 20 mV peak applied, FLAG stays high for
+       about 50 ms, a false wake-up on a chip whose reference starts late
+     - medium
+     - CSTART holds the second stage's output low through the supply ramp. A bias-present
+       detector (MBU, MBD) pulls STATE low through MBF while VBN is absent, so OUT stays low
+       with no bias and while the bias ramps up
+     - late_bias and late_bias_corners (reference 5 ms late, every corner and extreme);
+       late_bias_open_pin (pin open, reference 5 ms late rising in 10 us or 5 ms, five
+       corners); comparator block bench (nobias_out_pct)
+   * - D6
+     - The specification's comparator has a cross-coupled load for hysteresis, the landed one
+       had none
+     - specification
+     - Cross-coupled pfet pair at 3/4 of the diode loads, clearly below latching. The steered
+       current still sets the hysteresis
+     - comparator block bench (ratio 0.75 to 0.77 at every process and extreme, at most 0.80 on
+       80 mismatch samples); hysteresis rows at every corner and on 40 samples

@@ -24,9 +24,9 @@ def fet(name, model, width, length, fingers, drain, gate, source, body, reason):
             {"D": drain, "G": gate, "S": source, "B": body}, reason)
 
 
-def series(names, model, width, length, fingers, top, gate, bottom, body, reasons):
+def series(names, model, width, length, fingers, top, gate, bottom, body, reasons, inner=None):
     """Devices stacked from top to bottom, the inner nets named after the devices below them."""
-    nets = [top] + [name.replace("M", "", 1) for name in names[1:]] + [bottom]
+    nets = [top] + (inner or [name.replace("M", "", 1) for name in names[1:]]) + [bottom]
     return [fet(name, model, width, length, fingers, nets[i], gate, nets[i + 1], body, reasons.get(i, ""))
             for i, name in enumerate(names)]
 
@@ -150,6 +150,83 @@ TESTMUX = [
 TESTMUX_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("TEST", "in"), ("SIG", "in"), ("TY", "in"), ("Y", "out")]
 TESTMUX_WIRES = [("TESTB", "3f"), ("Y", "10f"), ("MID", "3f")]
 
+# COMPARATOR
+# The load, M2D and M2F sit in one n-well on WELL, held by the replica MWR, so their forward
+# source junctions feed the replica and never DIODE or FIRST.
+def stack(prefix, count, model, width, length, fingers, top, gate, bottom, body, inner, reason=""):
+    """count devices from top to bottom, inner nets inner1, inner2 ..."""
+    return series([f"{prefix}{i}" for i in range(count, 0, -1)] if model.startswith("p") else
+                  [f"{prefix}{i}" for i in range(1, count + 1)],
+                  model, width, length, fingers, top, gate, bottom, body, {0: reason},
+                  [f"{inner}{i}" for i in (range(count - 1, 0, -1) if model.startswith("p") else range(1, count))])
+
+
+COMPARATOR = [
+    # signal and threshold pairs
+    fet("MSP", "nfet_01v8_lvt", 50, 10, 1, "DIODE", "SIGP", "SIGTAIL", "VSS",
+        "W/L 5: V_GS 0.29 V at ss 0 C leaves the tail and the drain 2U_T at SIGP = VDD - 0.18 V"),
+    fet("MSN", "nfet_01v8_lvt", 50, 10, 1, "FIRST", "SIGN", "SIGTAIL", "VSS", "same as MSP, 500 um2 each"),
+    *stack("MTS", 4, "nfet_01v8_lvt", 8, 4, 4, "SIGTAIL", "VBN", "VSS", "VSS", "SIGTAIL",
+           "tail: 4 in series of 4 VBN unit fingers for 10 nA, 16 units because the tail ratio sets the gain ratio"),
+    fet("MTR", "nfet_01v8_lvt", 400, 2, 4, "DIODE", "REF", "THRTAIL", "VSS",
+        "W/L 200: V_GS below 0.21 V at ss 0 C, so the tail keeps 2U_T with REF at VDD/2 - 10 mV"),
+    fet("MTH", "nfet_01v8_lvt", 400, 2, 4, "FIRST", "THR", "THRTAIL", "VSS", "same as MTR, 800 um2 each"),
+    *stack("MTT", 4, "nfet_01v8_lvt", 8, 4, 4, "THRTAIL", "VBN", "VSS", "VSS", "THRTAIL", "same as the signal tail"),
+
+    # load
+    *stack("MLD", 2, "pfet_01v8_lvt", 32, 20, 16, "DIODE", "DIODE", "VDD", "WELL", "DIODEMID",
+           "diode, two of 16 fingers 2/20: V_SD 0.35 V at ss 0.54 V 0 C, 4U_T at ff 70 C, 1280 um2"),
+    *stack("MLF", 2, "pfet_01v8_lvt", 32, 20, 16, "FIRST", "FIRST", "VDD", "WELL", "FIRSTMID", "same as MLD"),
+    *stack("MXD", 2, "pfet_01v8_lvt", 24, 20, 12, "DIODE", "FIRST", "VDD", "WELL", "CROSSDMID",
+           "cross-coupled, 12 fingers: 3/4 of the diode, so the pair stays clearly below latching"),
+    *stack("MXF", 2, "pfet_01v8_lvt", 24, 20, 12, "FIRST", "DIODE", "VDD", "WELL", "CROSSFMID", "same as MXD"),
+    *stack("MWR", 2, "pfet_01v8_lvt", 16, 20, 8, "WELL", "WELL", "VDD", "WELL", "WELLMID",
+           "replica DTMOS diode, 8 fingers at 2.5 nA: WELL sits 5 to 25 mV above the load drains"),
+    *stack("MWS", 4, "nfet_01v8_lvt", 2, 4, 1, "WELL", "VBN", "VSS", "VSS", "WELLSINK",
+           "four VBN units in series, 2.5 nA"),
+
+    # hysteresis
+    fet("MHF", "nfet_01v8_lvt", 0.42, 4, 1, "FIRST", "STATEB", "STEER", "VSS", "OUT low: the sink holds FIRST low"),
+    fet("MHD", "nfet_01v8_lvt", 0.42, 4, 1, "DIODE", "STATE", "STEER", "VSS",
+        "OUT high: the sink pulls DIODE, so FIRST stays high"),
+    *stack("MHS", 5, "nfet_01v8_lvt", 0.5, 20, 1, "STEER", "VBN", "VSS", "VSS", "STEER",
+           "sink: five 0.5/20 in series, 1/100 of the VBN unit, about 0.1 nA"),
+
+    # second stage
+    *stack("M2D", 4, "pfet_01v8_lvt", 20, 20, 10, "MIRROR", "DIODE", "VDD", "WELL", "MIRRORHIGH",
+           "10 load fingers 20/20, four in series: 5/16 of the diode current, 1600 um2 for matching"),
+    *stack("M2F", 4, "pfet_01v8_lvt", 20, 20, 10, "SECOND", "FIRST", "VDD", "WELL", "SECONDHIGH",
+           "same as M2D: SECOND switches where FIRST crosses DIODE"),
+    *stack("MN2D", 4, "nfet_01v8_lvt", 8, 20, 1, "MIRROR", "MIRROR", "VSS", "VSS", "MIRRORLOW",
+           "mirror, four 8/20 in series each side, 640 um2 for matching"),
+    *stack("MN2F", 4, "nfet_01v8_lvt", 8, 20, 1, "SECOND", "MIRROR", "VSS", "VSS", "SECONDLOW", "same as MN2D"),
+    ("CSTART", "cap_mim_m3_1", "model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X", {"c0": "VDD", "c1": "SECOND"},
+     "MIM 8 x 8 um to VDD: SECOND follows the supply ramp, so OUT starts low"),
+
+    # state and output
+    fet("MS1P", "pfet_01v8_lvt", 0.42, 4, 1, "STATE", "SECOND", "VDD", "VDD",
+        "STATE and STATEB drive the steering switches and OUT"),
+    fet("MS1N", "nfet_01v8_lvt", 0.42, 4, 1, "STATE", "SECOND", "VSS", "VSS", "same"),
+    fet("MS2P", "pfet_01v8_lvt", 0.42, 4, 1, "STATEB", "STATE", "VDD", "VDD", "same"),
+    fet("MS2N", "nfet_01v8_lvt", 0.42, 4, 1, "STATEB", "STATE", "VSS", "VSS", "same"),
+    fet("MINP", "pfet_01v8_lvt", 0.42, 8, 1, "OUT", "STATEB", "VDD", "VDD",
+        "driven by STATEB, so OUT switches with the steering state"),
+    fet("MINN", "nfet_01v8_lvt", 2, 1, 1, "OUT", "STATEB", "VSS", "VSS", "strong, so OUT stays low while the supply ramps"),
+
+    # bias-present detector
+    *stack("MBU", 8, "pfet_01v8_lvt", 0.42, 20, 1, "NOBIAS", "VSS", "VDD", "VDD", "NOBIASHIGH",
+           "pull-up, eight 0.42/20 in series: at most 8 nA at ff 0.66 V 70 C"),
+    fet("MBD", "nfet_01v8_lvt", 8, 4, 4, "NOBIAS", "VBN", "VSS", "VSS",
+        "four VBN units: 40 nA when biased, five times the pull-up, pA without VBN"),
+    fet("MBF", "nfet_01v8_lvt", 1, 0.5, 1, "STATE", "NOBIAS", "VSS", "VSS",
+        "W/L 2 against MS1P's 0.1: holds STATE low without bias, so OUT stays low; off when biased"),
+]
+COMPARATOR_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("SIGP", "in"), ("SIGN", "in"), ("THR", "in"),
+                    ("REF", "in"), ("VBN", "in"), ("OUT", "out")]
+COMPARATOR_WIRES = [("DIODE", "5f"), ("FIRST", "5f"), ("SECOND", "3f"), ("STATE", "2f"), ("STATEB", "2f"),
+                    ("SIGTAIL", "2f"), ("THRTAIL", "2f"), ("STEER", "2f"), ("WELL", "10f"), ("MIRROR", "3f"),
+                    ("NOBIAS", "2f")]
+
 # AVERAGER
 # res_xhigh_po at W = 0.35 um is about 7.4 kohm per um: 10 segments of 200 um give 15 Mohm.
 # Segments keep the voltage across each resistor body small, to avoid its false operating point.
@@ -177,6 +254,7 @@ CELLS = {
     "pd_bias": (BIAS_PORTS, BIAS, BIAS_WIRES, 5),
     "pd_testmux": (TESTMUX_PORTS, TESTMUX, TESTMUX_WIRES, 6, PWELL_MODEL),
     "pd_averager": (AVERAGER_PORTS, AVERAGER, AVERAGER_WIRES, 14),
+    "pd_comparator": (COMPARATOR_PORTS, COMPARATOR, COMPARATOR_WIRES, 10),
 }
 
 
