@@ -230,7 +230,8 @@ Comparator
   VBN, 1/100 of the unit) that two nfet switches steer into FIRST (OUT low) or DIODE (OUT high).
   Every junction there is n+ on the substrate and stays reverse-biased. The offset is now +0.01
   and +0.02 mV at ss and sf 0.66 V 70 C, and -0.25 to +0.72 mV at every process and extreme
-  (``make block BENCH=comparator`` at the five processes, 0.54 and 0.66 V, 0 and 70 C).
+  (``make block BENCH=comparator`` at the five processes, 0.54 and 0.66 V, 0 and 70 C, before
+  the bias-present detector). With the detector the same runs give -0.20 to +0.72 mV.
 - The cross-coupled pair carries 0.75 to 0.77 of the diode current at every process and
   extreme, and at most 0.80 over 40 mismatch samples each at ss 0.54 V 0 C and sf 0.54 V 0 C
   (``make block BENCH=comparator_mc``), so no corner or sample latches. The block bench prints
@@ -250,8 +251,9 @@ Comparator
   the signal pair's drain at sf 0.54 V 0 C (24 mV). With lvt pfet loads the spread from sf to fs
   leaves no common window. The comparator still works at both points (offset at most 0.72 mV,
   hysteresis 1.05 to 1.79 mV), and the rows that cover it are met there.
-- The comparator draws 26.2 to 31.4 nA (27.5 nA at tt), about 2.5 nA more than before for the
-  replica.
+- The comparator draws 26.2 to 31.4 nA (27.5 nA at tt) without the bias-present detector,
+  about 2.5 nA more than before for the replica, and 26.7 to 38.9 nA with it (block bench at the
+  five processes, 0.54 and 0.66 V, 0 and 70 C).
 
 Reference absent or late
 ------------------------
@@ -291,9 +293,10 @@ Hysteresis measurement
 - The quadrants bench read hysteresis on a 0.5 mV/ms THR sweep against a comparator delay near
   0.33 ms, which inflated it (1.10 mV there against 0.93 mV on a slower sweep). The bench now
   finds both trips with a fast sweep, holds them, and crosses each again at 0.02 mV/ms from
-  0.8 mV outside. At ff 0.66 V 70 C the sweep rates 0.02 and 0.01 mV/ms give 1.809 and
-  1.783 mV, 0.026 mV apart (``signoff sim signoff/powerdetect.toml quadrants --corner ff_hot
-  --at slow_rate=0.02,0.01``, with the core extracted).
+  0.8 mV outside. At ff 0.66 V 70 C the sweep rates 0.02 and 0.01 mV/ms give 1.805 and
+  1.778 mV, 0.027 mV apart, and at the four supply and temperature extremes of ff_hot the two
+  rates are 0.025 to 0.027 mV apart (``signoff sim signoff/powerdetect.toml quadrants
+  --corner ff_hot --at slow_rate=0.02,0.01``, with the core extracted).
 
 Mismatch at ss 0.54 V 0 C
 ------------------------

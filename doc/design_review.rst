@@ -122,7 +122,7 @@ come from the schematic. The rows named in the last column run with the extracte
      - Plain lvt diode loads and cross-coupled pair in one n-well held by a replica DTMOS diode,
        so no forward junction current reaches DIODE or FIRST
      - trip_corners, flag_rise and test_sign at sf_hot and every extreme; comparator block bench
-       at the five processes and extremes (offset -0.25 to +0.72 mV)
+       at the five processes and extremes (offset -0.20 to +0.72 mV)
    * - D2
      - With TY at VDD in normal mode the off TY gate passes 2.1 uA into INP at ff 0.66 V 70 C,
        and FLAG sticks high. Every bench held TY at VCM

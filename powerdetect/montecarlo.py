@@ -201,7 +201,7 @@ def plot(samples, image, title):
     axis.hist(negative, bins=bins, alpha=0.7, label=f"negative ({len(negative)})")
     axis.set_xlabel("DC trip |X| (mV)")
     axis.set_ylabel("samples")
-    axis.set_title(f"DC trip, {len(samples)} mismatch samples, {title}", fontsize=9)
+    axis.set_title(f"DC trip, {len(samples)} mismatch samples\n{title}", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     Path(image).parent.mkdir(parents=True, exist_ok=True)

@@ -3,8 +3,8 @@
 powerdetect is a signal-power wake-up detector for the always-on domain of a sensor chip in
 SKY130. It squares the front end's differential signal with a dynamic-threshold (DTMOS)
 four-quadrant multiplier, averages the square with a passive RC and compares the average with a
-threshold pin. FLAG rises when a 5 kHz sine passes about 53 mV peak. It runs from 0.54 to 0.66 V
-and 0 to 70 C on a 10 nA reference and draws 47 nW at 0.60 V.
+threshold pin. FLAG rises when a 5 kHz sine passes about 54 mV peak. It runs from 0.54 to 0.66 V
+and 0 to 70 C on a 10 nA reference and draws 48 nW at 0.60 V.
 
 ```
  INP ──┬─────────────────────── XP ─┐
@@ -22,29 +22,47 @@ takes (INP, Y) and half B (INN, Y), so OUTB - OUTA = K X Y, and in normal mode Y
 
 ## Results
 
-All figures come from `signoff run signoff/powerdetect.toml` on the schematic (no layout is drawn
-yet). The corners are tt (0.60 V, 27 C), ss_cold (0.54 V, 0 C) and ff_hot (0.66 V, 70 C), each
-also at 0.54 and 0.66 V and 0 and 70 C where the row says so.
+The figures below come from one `signoff run signoff/powerdetect.toml`, in which the core
+(pd_mult_core) is the netlist that Magic extracts from its drawn layout, with wire capacitance,
+and the other leaves are their schematics. The corners are the five of the lock: tt (0.60 V,
+27 C), ss_cold (0.54 V, 0 C), ff_hot (0.66 V, 70 C), sf_hot and fs_hot (0.54 V, 70 C), each also
+at 0.54 and 0.66 V and 0 and 70 C where the row says so.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Trip amplitude, tt | 40 to 60 mV peak | 53.2 mV | met |
-| Trip amplitude, every corner and extreme | 30 to 80 mV peak | 50.5 to 78.3 mV | met |
-| FLAG rise after a step to 100 mV peak | at most 2 ms | 0.35 to 0.96 ms | met |
-| FLAG with 20 mV peak from power-up | at most 10 % of VDD | 0.29 % | met |
-| DC trip of 40 mismatch samples in 18 to 71 mV, ss 0.54 V 0 C | at least 38 of 40 | 40 of 40 (29.6 to 42.0 mV) | met |
-| Power, tt | at most 1.6 uW | 0.047 uW | met |
-| Product sign in test mode, every corner | 4 quadrants | 4 | met |
-| Tester K against the DC slope, tt | at most 10 % | 0.60 % | met |
+| Trip amplitude, tt | 40 to 60 mV peak | 54.3 mV | met |
+| Trip amplitude, every corner and extreme | 30 to 80 mV peak | 50.0 to 65.2 mV | met |
+| FLAG rise after a step to 100 mV peak | at most 2 ms | 0.45 to 1.01 ms | met |
+| FLAG with 20 mV peak from power-up | at most 10 % of VDD | at most 3.3 % | met |
+| DC trip of 40 mismatch samples in 18 to 71 mV, ss 0.54 V 0 C | at least 38 of 40 | 40 of 40 | met |
+| Power, tt | at most 1.6 uW | 0.048 uW | met |
+| Product sign in test mode, every corner and extreme | 4 quadrants | 4 | met |
+| Tester K against the DC slope, tt | at most 10 % | 0.79 % | met |
 | Model trip against transistors | at most 1 dB | no model yet | open |
 
-Our own rows hold FLAG to one rising edge on the amplitude ramp, the hysteresis to 0.5 to 3 mV at
-every corner (1.0 to 1.9 mV) and on every mismatch sample (1.39 to 1.49 mV), FLAG low again after the input steps back to 20 mV peak, and the
-trip with VCM at VDD/2 within 10 mV. The open items are in signoff/pending, and the design's
-failures and their fixes in doc/design_notes.rst.
+Our own rows hold FLAG to one rising edge on the amplitude ramp; the hysteresis to 0.5 to 3 mV
+at every corner and extreme (1.17 to 2.32 mV) and on every mismatch sample (1.58 to 1.90 mV);
+FLAG low again after the input steps back to 20 mV peak (at most 0.09 % of VDD); the trip with
+VCM at VDD/2 within 10 mV (55.4 to 56.6 mV at ss_cold) and with TY at either rail in normal mode
+(54.3 to 65.2 mV, FLAG at most 3.3 % from power-up); FLAG low while the reference current is
+absent for 5 ms, with the IREF pin open, and while it rises slowly (at most 3.3 % of VDD); and
+40 of 40 mismatch samples at sf 0.54 V 0 C with both DC trips in the window and FLAG released.
+The open items are in signoff/pending, the design's failures and their fixes in
+doc/design_notes.rst, and the review's findings with the rows that cover them in
+doc/design_review.rst.
+
+The tt trip is 53.2 mV on the schematic alone (`signoff sim signoff/powerdetect.toml trip
+--corner tt --schematic`) and 54.3 mV with the extracted core (the run above).
+
+The core is drawn in common centroid by layout/pd_mult_core.tcl. It covers 28,660 um2, has no
+DRC error and matches its schematic in LVS, and its extracted K is 6.45 to 8.28 /V at tt,
+ss_cold and ff_hot (`signoff run signoff/powerdetect_core.toml`, SIGNOFF PASS).
+
+![pd_mult_core](doc/pd_mult_core.png)
 
 The waveform below is `make sim CORNER=tt VDD=0.60 TEMP=27` (schematic): 30 mV peak, then
-70 mV peak from 4 to 10 ms, then 30 mV peak again.
+70 mV peak from 4 to 10 ms, then 30 mV peak again. doc/corners.md holds the same run at every
+process and extreme (`make corners`) and the DC trips of 40 mismatch samples (`make mc`).
 
 ![FLAG at tt](doc/flag_tt_0.60_27.png)
 
@@ -55,10 +73,10 @@ The waveform below is `make sim CORNER=tt VDD=0.60 TEMP=27` (schematic): 30 mV p
 | VDD, VSS | supply | 0.54 to 0.66 V, ground and substrate |
 | INP, INN | input | differential signal, common mode at VCM |
 | VCM | input | VDD/2 within 10 mV, the zero of THR and TY |
-| THR | input | trip threshold, V(THR) - V(VCM) = 4.0 mV for the 53 mV trip |
-| IREF | input | 10 nA drawn out of the pin |
+| THR | input | trip threshold, V(THR) - V(VCM) = 4.0 mV for the 54 mV trip |
+| IREF | input | 10 nA drawn out of the pin. FLAG stays low while it is absent |
 | TEST | input | high selects test mode, where Y follows TY |
-| TY | input | tester's Y input, held at VCM in normal mode |
+| TY | input | tester's Y input; in normal mode any level from VSS to VDD |
 | FLAG | output | high while the mean square exceeds the threshold |
 
 ## Use
@@ -69,23 +87,37 @@ make test
 ```
 
 `make sim` runs the whole detector on transistors with a 5 kHz input through the front end's
-50 kohm source impedance and writes build/plots/flag_CORNER_VDD_TEMP.png. `make test` runs the
-Python tests, then `signoff run signoff/powerdetect.toml`, and prints signoff/pending. `make
-tester` runs the production test procedure on the transistors and writes its table to
-build/tester/. `make netlist` turns the xschem leaves into build/netlist.
+50 kohm source impedance and writes build/plots/flag_CORNER_VDD_TEMP.png. `make test` draws the
+core, runs the Python tests, then `signoff run signoff/powerdetect_core.toml` (the drawn core
+alone) and `signoff run signoff/powerdetect.toml` (the whole detector with the extracted core),
+and prints signoff/pending. Other targets:
 
-The project needs ngspice, xschem, the SKY130 PDK under $PDK_ROOT, Python 3 with numpy, scipy,
-pytest and matplotlib, and the sign-off command `signoff`. signoff judges every row of the
-specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending.
+| Target | What it does |
+|---|---|
+| `make netlist` | turns the xschem leaves into build/netlist |
+| `make schematics` | rewrites the leaf schematics from scripts/gen_schematics.py |
+| `make block BENCH=comparator CORNER=sf VDD=0.54 TEMP=70` | one bench of benches/blocks at one corner (RES and CAP pick the passives' corner) |
+| `make tester` | the production test procedure on the transistors, table in build/tester/ |
+| `make corners` | the `make sim` bench at tt, ss, ff, sf and fs, 0.54 and 0.66 V, 0 and 70 C: a table and one figure of FLAG |
+| `make mc CORNER=ss VDD=0.54 TEMP=0 SEEDS=40` | the DC trip of each mismatch sample: a table and a histogram |
+| `make layout` | draws the core with Magic into build/layout (.mag and .gds) |
+| `make drc lvs pex` | signoff's own DRC, LVS and extraction of the drawn core |
+| `make layout-png` | doc/pd_mult_core.png, the layout drawn by KLayout from the GDS |
+
+The project needs ngspice, xschem, Magic, KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with
+numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`. signoff judges every row
+of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is listed in signoff/pending.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols. Those of the regular cells are typed out by scripts/gen_schematics.py |
+| xschem/ | leaf schematics and symbols. The schematics are typed out by scripts/gen_schematics.py |
+| layout/pd_mult_core.tcl | the core's layout, a Magic script |
 | spice/pd_detector.spice | top level |
 | benches/ | detector testbenches, benches/blocks/ for the leaves |
-| powerdetect/ | production tester (Python) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and design review |
+| powerdetect/ | production tester, corner and mismatch tables (Python) |
+| signoff/ | sign-off configurations (powerdetect.toml, powerdetect_core.toml), the locked limits and the pending list |
+| tests/ | tests of the Python, their inputs in tests/cases, planted faults in tests/faults |
+| doc/ | design notes, design review, corner and mismatch runs, plots |
