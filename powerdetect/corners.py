@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .simulator import LOG_ERRORS, SPICEINIT, SimulationError, read_table
+from .simulator import SPICEINIT, SimulationError, read_log, read_table
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = ("0.54", "0.66")
@@ -105,14 +105,7 @@ def summarize(corner, time, flag):
 # RUNS
 
 def check_run(folder):
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise SimulationError(f"no ngspice log {log}")
-    text = log.read_text(errors="replace")
-    match = LOG_ERRORS.search(text)
-    if match:
-        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-        raise SimulationError(f"ngspice reported an error in {log}: {line.strip()}")
+    read_log(Path(folder) / "run.log")
     return read_table(Path(folder) / "flag.txt", COLUMNS)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .simulator import SimulationError
+from .simulator import SimulationError, read_log
 
 # sign-off corner of each process, whose res and cap corner the run takes too
 CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "sf": "sf_hot", "fs": "fs_hot"}
@@ -39,14 +39,7 @@ class Sample:
 # READING THE RUNS
 
 def read_figures(log):
-    log = Path(log)
-    if not log.is_file():
-        raise SimulationError(f"no run log {log}")
-    text = log.read_text(errors="replace")
-    failure = FAILURE.search(text)
-    if failure:
-        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())]
-        raise SimulationError(f"{log}: {line.strip()}")
+    text = read_log(log, FAILURE, missing="no run log")
     figures = {}
     for name, printed in FIGURE.findall(text):
         if name not in REQUIRED + OPTIONAL:

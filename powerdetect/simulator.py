@@ -98,15 +98,21 @@ def run_ngspice(deck, folder):
     return log
 
 
-def check_log(path):
+def read_log(path, errors=LOG_ERRORS, missing="no ngspice log"):
+    """The text of a simulator log; fails on a missing log and on the first line that errors matches."""
     path = Path(path)
     if not path.is_file():
-        raise SimulationError(f"no ngspice log {path}")
+        raise SimulationError(f"{missing} {path}")
     text = path.read_text(errors="replace")
-    match = LOG_ERRORS.search(text)
+    match = errors.search(text)
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
         raise SimulationError(f"ngspice reported an error in {path}: {line.strip()}")
+    return text
+
+
+def check_log(path):
+    text = read_log(path)
     if DONE not in text:
         raise SimulationError(f"ngspice stopped before writing its output, see {path}")
 
