@@ -4,7 +4,8 @@ powerdetect is a signal-power wake-up detector for the always-on domain of a sen
 SKY130. It squares the front end's differential signal with a dynamic-threshold (DTMOS)
 four-quadrant multiplier, averages the square with a passive RC and compares the average with a
 threshold pin. FLAG rises when a 5 kHz sine passes about 54 mV peak. It runs from 0.54 to 0.66 V
-and 0 to 70 C on a 10 nA reference and draws 48 nW at 0.60 V.
+and 0 to 70 C on a 10 nA reference and draws 48 nW at 0.60 V (tt figures of the sign-off run
+under Results, with the core extracted).
 
 ```
  INP ──┬─────────────────────── XP ─┐
