@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM := build/sim/$(CORNER)_$(VDD)_$(TEMP)
 
-.PHONY: netlist schematics sim tester block test clean
+.PHONY: netlist schematics sim tester model block test clean
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -36,6 +36,10 @@ sim: netlist
 # PRODUCTION TEST ON THE TRANSISTORS
 tester: netlist
 	$(PYTHON) -m powerdetect.tester --process $(CORNER) --vdd $(VDD) --temp $(TEMP)
+
+# VERILOG-A MODEL FITTED AT ONE CORNER
+model: netlist
+	$(PYTHON) -m powerdetect.model --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --res $(RES) --cap $(CAP)
 
 # ONE BLOCK BENCH AT ONE CORNER
 block: netlist

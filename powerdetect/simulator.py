@@ -1,6 +1,8 @@
 import math
+import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,59 @@ DONE = "tester_run_complete"
 PROBES = ("v(flag)", "v(thr)", "v(vcm)", "v(xdut.outa)", "v(xdut.outb)")
 LOG_ERRORS = re.compile(
     r"^\s*error|fatal|no such|could not find|singular|timestep too small|unknown subckt|unable to find", re.I | re.M)
+
+
+@dataclass
+class Corner:
+    folder: Path
+    corner: str
+    vdd: float
+    temp: str
+    seed: str
+    header: Path
+    netlist: Path
+
+
+def signoff_corner():
+    """The corner, run folder and netlists that signoff hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"no {path}")
+    return Corner(folder=folder, corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                  temp=os.environ["SIGNOFF_TEMP"], seed=os.environ.get("SIGNOFF_SEED", "not set"),
+                  header=header, netlist=netlist)
+
+
+def own_corner(root, folder, process, vdd, temp, res="typical", cap="typical", options=None):
+    """A corner of our own: the header from corner_header.sh and the leaves' schematic netlists."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    try:
+        with open(header, "w") as out:
+            result = subprocess.run([str(root / "scripts" / "corner_header.sh"), process, temp, vdd, res, cap],
+                                    stdout=out, stderr=subprocess.PIPE, text=True)
+    except OSError as error:
+        raise SimulationError(f"cannot run corner_header.sh: {error}") from error
+    if result.returncode != 0:
+        raise SimulationError(f"corner_header.sh failed: {result.stderr.strip()}")
+    if options:
+        with open(header, "a") as out:
+            out.write(f".option {options}\n")
+
+    leaves = sorted((root / "build" / "netlist").glob("*.spice"))
+    if not leaves:
+        raise SimulationError("no leaf netlists in build/netlist (make netlist)")
+    cells = folder / "cells.spice"
+    cells.write_text("".join(leaf.read_text() + "\n" for leaf in leaves))
+    return Corner(folder=folder, corner=process, vdd=float(vdd), temp=temp, seed="none", header=header,
+                  netlist=cells)
 
 
 def write_spiceinit(folder):

@@ -1,7 +1,6 @@
 import argparse
 import os
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -9,7 +8,8 @@ from pathlib import Path
 
 from .gain import GainError, Point, error_pct, product_gain
 from .procedure import Staircase, TripError, find_trip, value_at
-from .simulator import PROBES, SimulationError, quadrant_deck, read_table, run_ngspice, write_spiceinit
+from .simulator import (PROBES, SimulationError, own_corner, quadrant_deck, read_table, run_ngspice, signoff_corner,
+                        write_spiceinit)
 
 X = 40e-3  # V, forced differential input
 Y = 40e-3  # V, forced TY - VCM
@@ -48,44 +48,9 @@ def _arguments(argv):
     return parser.parse_args(argv)
 
 
-def _signoff_setup(root):
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SimulationError(f"{', '.join(missing)} not set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise SimulationError(f"no {path}")
-    return Setup(folder=folder, corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
-                 temp=os.environ["SIGNOFF_TEMP"], seed=os.environ.get("SIGNOFF_SEED", "not set"),
-                 includes=[header, netlist, root / TOP])
-
-
-def _own_setup(root, args):
-    folder = root / "build" / "tester" / f"{args.process}_{args.vdd}_{args.temp}"
-    folder.mkdir(parents=True, exist_ok=True)
-
-    header = folder / "header.spice"
-    try:
-        with open(header, "w") as out:
-            result = subprocess.run([str(root / "scripts" / "corner_header.sh"), args.process, args.temp, args.vdd],
-                                    stdout=out, stderr=subprocess.PIPE, text=True)
-    except OSError as error:
-        raise SimulationError(f"cannot run corner_header.sh: {error}") from error
-    if result.returncode != 0:
-        raise SimulationError(f"corner_header.sh failed: {result.stderr.strip()}")
-
-    leaves = sorted((root / "build" / "netlist").glob("*.spice"))
-    if not leaves:
-        raise SimulationError("no leaf netlists in build/netlist (make netlist)")
-    cells = folder / "cells.spice"
-    cells.write_text("".join(leaf.read_text() + "\n" for leaf in leaves))
-
-    return Setup(folder=folder, corner=args.process, vdd=float(args.vdd), temp=args.temp, seed="none",
-                 includes=[header, cells, root / TOP])
+def _setup(root, corner):
+    return Setup(folder=corner.folder, corner=corner.corner, vdd=corner.vdd, temp=corner.temp, seed=corner.seed,
+                 includes=[corner.header, corner.netlist, root / TOP])
 
 
 def _run_quadrant(setup, stairs, name, x, y):
@@ -157,10 +122,11 @@ def main(argv=None):
     stairs = Staircase()
     try:
         if os.environ.get("SIGNOFF_HEADER"):
-            setup = _signoff_setup(root)
+            setup = _setup(root, signoff_corner())
             jobs = 1
         else:
-            setup = _own_setup(root, args)
+            folder = root / "build" / "tester" / f"{args.process}_{args.vdd}_{args.temp}"
+            setup = _setup(root, own_corner(root, folder, args.process, args.vdd, args.temp))
             jobs = args.jobs
         if not (root / TOP).is_file():
             raise SimulationError(f"no {TOP} in {root}")
