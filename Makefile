@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM := build/sim/$(CORNER)_$(VDD)_$(TEMP)
 
-.PHONY: netlist schematics sim tester model block test clean
+.PHONY: netlist schematics sim tester model threshold block test clean
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -40,6 +40,14 @@ tester: netlist
 # VERILOG-A MODEL FITTED AT ONE CORNER
 model: netlist
 	$(PYTHON) -m powerdetect.model --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --res $(RES) --cap $(CAP)
+
+# THRESHOLD PROGRAMMING CURVE, MODEL AND THREE TRANSISTOR POINTS AT TT
+threshold: layout
+	$(MAKE) model CORNER=tt VDD=0.60 TEMP=27 RES=typical CAP=typical
+	$(SIGNOFF) sim signoff/powerdetect.toml trip --corner tt --at thr_offset=0.002,0.004,0.008 \
+	  --out build/signoff/threshold
+	$(PYTHON) -m powerdetect.threshold build/model/tt_0.60_27 build/signoff/threshold/spec/values.csv \
+	  doc/threshold.png
 
 # ONE BLOCK BENCH AT ONE CORNER
 block: netlist

@@ -2,7 +2,7 @@ Design notes
 ============
 
 These notes keep each design failure met on the way, its cause and its fix. Figures name the run
-that made them. All of them come from the schematic (no layout is drawn yet).
+that made them. They come from the schematic unless a note names the extracted core or the model.
 
 Core sizing sweeps (R1, R5)
 ---------------------------
@@ -393,3 +393,33 @@ Bias
 - The VBN diode and the unit sink give 10.03 nA at tt, 8.8 nA at ss 0.54 V 0 C and 11.8 nA at
   ff 0.66 V 70 C, and the unit source 10.3, 9.6 and 11.6 nA (``make block BENCH=bias``). The
   spread comes from the different drain voltages of the diode and its copies.
+
+Verilog-A model
+---------------
+
+The model (model/powerdetect.va) is fitted at each corner by ``python3 -m powerdetect.model``,
+which runs two block decks on transistors: benches/model/core.sp (the squarer in normal mode
+behind the front end's 50 kohm, with the averager and the comparator as its load) and
+benches/model/comparator.sp (the comparator alone on the bias cell, its inputs at the averager's
+common mode). The sign-off bench ``model`` runs it with the extracted core, ``make model`` with
+the schematic.
+
+- The first model deck found no operating point. The test-mode select scaled V(TEST) by the
+  supply, which is 0 V at the start of the supply ramp. Fix: a fixed 30 mV scale.
+- With the extracted core, the DC sweep of X landed on false operating points at several steps
+  (OUTB - OUTA of -2.6 mV at X = -45 mV, where the schematic gives +5.9 mV, and a common mode of
+  0.22 V at X = -65 mV). The fit returned K = 5.0 /V with vc = 8.4 V, and the model tripped
+  3.4 dB above the transistors (``signoff sim signoff/powerdetect.toml model --corner tt``). The
+  schematic's sweep was clean. Fix: X ramps from -100 to +100 mV over 100 ms in a transient, which
+  follows one solution, and the fit takes the even part of the transfer, which cancels the
+  averager's lag. The same run then gave K = 8.25 /V, vc = 57.0 mV and 0.17 dB.
+- A model with the averager as its only pole trips at one amplitude from 1 to 20 kHz, while the
+  transistors do not: 52.7, 52.8, 54.3, 57.8 and 64.2 mV at 1, 2, 5, 10 and 20 kHz at tt with the
+  extracted core (``signoff sim signoff/powerdetect.toml trip --corner tt --at
+  frequency=1000,2000,10000,20000``). The squarer runs on a few nA per branch, and its own pole
+  lies near 30 kHz. Fix: the model puts one pole (tau_input) ahead of the squarer,
+  fitted from the mean of AVGB - AVGA for a 60 mV sine at 1 and 20 kHz. It is 5.5 us at tt with
+  the extracted core, and the model then trips at 53.0 mV at 1 kHz and 67.8 mV at 20 kHz. The
+  stretch row on the model's flatness (1.5 dB) is therefore missed, by the same rise that the
+  transistors show. A flatter trip needs a faster core, that is more current in its pairs.
+

@@ -95,9 +95,12 @@ def _replace_once(text, old, new, deck):
     return text.replace(old, new)
 
 
-def trip_deck(root, includes, frequency, osdi=None):
-    """The trip bench with the detector taken from includes, at another input frequency."""
+def trip_deck(root, includes, frequency, osdi=None, threshold=None):
+    """The trip bench with the detector taken from includes, at another input frequency or THR - VCM."""
     text = (root / TRIP).read_text()
+    if threshold is not None:
+        text = _replace_once(text, "Vthr thr_src vcm_src {thr_offset}\n",
+                             f"Vthr thr_src vcm_src {threshold:.9g}\n", TRIP)
     text = _replace_once(text, f".include {TOP}\n", "".join(f".include {path}\n" for path in includes), TRIP)
     text = _replace_once(text, f".include {FIXTURE}\n", f".include {root / FIXTURE}\n", TRIP)
     text = _replace_once(text, ".param frequency=5k\n", f".param frequency={frequency:.9g}\n", TRIP)

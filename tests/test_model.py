@@ -66,6 +66,11 @@ def test_trip_deck_on_the_model():
     assert ".include spice/" not in text
 
 
+def test_trip_deck_at_a_threshold():
+    text = model.trip_deck(ROOT, [Path("/run/cells.spice")], 5e3, threshold=2e-3)
+    assert "Vthr thr_src vcm_src 0.002\n" in text and "pre_osdi" not in text
+
+
 def test_trip_deck_without_its_include(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / model.TRIP).write_text((ROOT / model.TRIP).read_text().replace(".include spice/pd_detector.spice\n", ""))
