@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM := build/sim/$(CORNER)_$(VDD)_$(TEMP)
 
-.PHONY: netlist schematics sim tester block test clean
+.PHONY: netlist schematics sim tester block test clean transfer datasheet
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -52,6 +52,30 @@ SEEDS ?= 40
 mc: netlist
 	$(PYTHON) -m powerdetect.montecarlo --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --samples $(SEEDS) \
 	  --signoff $(SIGNOFF)
+
+# AVERAGED OUTPUT AGAINST INPUT AMPLITUDE
+# Run names are PROCESS_VDD_TEMP_PASSIVES, the passives' corner standing for both res and cap.
+TRANSFER_RUNS := tt_0.60_27_typical ss_0.54_0_high ff_0.66_70_low
+TRANSFER_TABLES := $(TRANSFER_RUNS:%=build/transfer/%/transfer.txt)
+transfer: $(TRANSFER_TABLES)
+
+build/transfer/%/transfer.txt: benches/transfer.sp benches/fixture.spice spice/pd_detector.spice $(NETLISTS)
+	rm -rf $(@D) && mkdir -p $(@D)
+	set -- $(subst _, ,$*); scripts/corner_header.sh $$1 $$3 $$2 $$4 $$4 >$(@D)/header.spice
+	cat $(NETLISTS) >$(@D)/cells.spice
+	cp spice/pd_detector.spice benches/fixture.spice $(@D)/
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >$(@D)/.spiceinit
+	cd $(@D) && ngspice -b $(CURDIR)/benches/transfer.sp >run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@! grep -Ei "^error|fatal|no such|could not find|singular|timestep too small" $(@D)/run.log \
+	  || { echo "transfer: ngspice reported an error in $(@D)/run.log"; exit 1; }
+	@test -s $@
+
+# DATASHEET PLOTS AND ELECTRICAL TABLE
+VALUES ?= build/signoff/powerdetect/spec/values.csv
+datasheet: transfer
+	$(PYTHON) scripts/plot_transfer.py doc/transfer.png $(TRANSFER_TABLES)
+	$(PYTHON) scripts/plot_trip.py $(VALUES) --image doc/trip.png
+	$(PYTHON) scripts/datasheet_table.py $(VALUES) doc/datasheet.md --config signoff/powerdetect.toml
 
 test: netlist layout
 	$(PYTHON) -m pytest -q tests
