@@ -150,8 +150,15 @@ def typical_value(row, points, values, specs):
     return found[0]
 
 
+def at_its_corners(value, specs):
+    """False for a point outside the corners that its row is held to, as a one-corner signoff sim gives."""
+    spec = specs.get(value.row)
+    return spec is None or not spec.corners or value.where.split()[0] in spec.corners
+
+
 def summarize(values, specs=None):
     specs = specs or {}
+    values = [value for value in values if at_its_corners(value, specs)]
     rows = {}
     for value in values:
         rows.setdefault(value.row, []).append(value)

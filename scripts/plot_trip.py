@@ -18,7 +18,9 @@ TYPICAL_WINDOW = (40, 60)  # mV peak, tt alone
 
 
 def points(path):
-    values = [value for value in read_values(path) if value.row in ROWS]
+    # A one-corner signoff sim also runs trip_typical at that corner, where it repeats the corner's own point.
+    values = [value for value in read_values(path)
+              if value.row == "trip_corners" or (value.row == "trip_typical" and value.where == "tt")]
     if not values:
         raise DatasheetError(f"{path}: no row {' or '.join(ROWS)}")
     units = {value.unit for value in values}

@@ -91,3 +91,11 @@ def test_run_is_named_from_the_signoff_folder():
         "signoff sim signoff/powerdetect.toml trip"
     with pytest.raises(DatasheetError, match="--run"):
         run_name(CASES / "values.csv")
+
+
+def test_points_outside_a_rows_corners_are_left_out():
+    values = read_values(CASES / "one_corner.csv")
+    rows = by_row(summarize(values, read_specs(CASES / "specs.toml")))
+    assert "trip_typical" not in rows  # held at tt alone, run here at ss_cold
+    assert (rows["trip_corners"].least, rows["trip_corners"].greatest) == (53.1, 58.8)
+    assert rows["trip_corners"].typical is None

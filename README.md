@@ -104,6 +104,8 @@ and prints signoff/pending. Other targets:
 | `make layout` | draws the core with Magic into build/layout (.mag and .gds) |
 | `make drc lvs pex` | signoff's own DRC, LVS and extraction of the drawn core |
 | `make layout-png` | doc/pd_mult_core.png, the layout drawn by KLayout from the GDS |
+| `make transfer` | AVGB - AVGA on a slow amplitude ramp at tt, ss 0.54 V 0 C and ff 0.66 V 70 C, on the schematic |
+| `make datasheet VALUES=build/signoff/powerdetect/spec/values.csv` | the datasheet's plots and its electrical table from a sign-off run's values |
 
 The project needs ngspice, xschem, Magic, KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with
 numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`. signoff judges every row
@@ -121,4 +123,4 @@ OPEN means that everything that failed is listed in signoff/pending.
 | powerdetect/ | production tester, corner and mismatch tables (Python) |
 | signoff/ | sign-off configurations (powerdetect.toml, powerdetect_core.toml), the locked limits and the pending list |
 | tests/ | tests of the Python, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design notes, design review, corner and mismatch runs, plots |
+| doc/ | datasheet, design notes, design review, corner and mismatch runs, plots |
