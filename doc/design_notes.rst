@@ -423,3 +423,8 @@ the schematic.
   stretch row on the model's flatness (1.5 dB) is therefore missed, by the same rise that the
   transistors show. A flatter trip needs a faster core, that is more current in its pairs.
 
+- A .noise run on the model's core deck, to give the datasheet a noise figure at AVGB - AVGA from
+  the whole core, stopped at its operating point ("Too many iterations without convergence" at tt
+  on the schematic, ``make model``): the core's DC solution needs the supply ramp that the
+  transient gives it. Fix: none in the model deck; the datasheet's noise stays the estimate from
+  the averager's own .noise bench and kT/C, and says so.

@@ -319,6 +319,8 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    if kind == "schematic":
+        print((corner.folder / "parameters.md").read_text())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
