@@ -43,11 +43,11 @@ model: netlist
 
 # THRESHOLD PROGRAMMING CURVE, MODEL AND THREE TRANSISTOR POINTS AT TT
 threshold: layout
-	$(MAKE) model CORNER=tt VDD=0.60 TEMP=27 RES=typical CAP=typical
+	$(SIGNOFF) sim signoff/powerdetect.toml model --corner tt --out build/signoff/threshold-model
 	$(SIGNOFF) sim signoff/powerdetect.toml trip --corner tt --at thr_offset=0.002,0.004,0.008 \
 	  --out build/signoff/threshold
-	$(PYTHON) -m powerdetect.threshold build/model/tt_0.60_27 build/signoff/threshold/spec/values.csv \
-	  doc/threshold.png
+	$(PYTHON) -m powerdetect.threshold build/signoff/threshold-model/spec/model/tt \
+	  build/signoff/threshold/spec/values.csv doc/threshold.png
 
 # ONE BLOCK BENCH AT ONE CORNER
 block: netlist

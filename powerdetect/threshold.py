@@ -35,11 +35,12 @@ def transistor_points(values):
 
 
 def model_points(folder):
+    folder = folder.resolve()  # the decks run in their own folder
     model = folder / "model"
     osdi, card, header = model / "powerdetect.osdi", model / "model.spice", folder / "header.spice"
     for path in (osdi, card, header):
         if not path.is_file():
-            raise ModelError(f"no {path} (make model)")
+            raise ModelError(f"no {path} (a model run's corner folder)")
     root = Path.cwd()
     out = folder / "threshold"
     return {threshold: run_trip(out, f"trip_{threshold * 1e3:g}mV",
@@ -69,7 +70,7 @@ def plot(model, transistors, output, caption):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m powerdetect.threshold",
                                      description="Trip against THR - VCM on the model, with transistor points.")
-    parser.add_argument("model", type=Path, help="folder of make model, such as build/model/tt_0.60_27")
+    parser.add_argument("model", type=Path, help="corner folder of a model run, such as build/signoff/threshold-model/spec/model/tt")
     parser.add_argument("values", type=Path, help="values.csv of signoff sim trip --at thr_offset=...")
     parser.add_argument("output", type=Path)
     args = parser.parse_args(argv)
@@ -85,8 +86,8 @@ def main(argv=None):
     for threshold, trip in transistors.items():
         print(f"transistors THR - VCM = {threshold * 1e3:.1f} mV: trip {trip * 1e3:.2f} mV")
     plot(model, transistors, args.output,
-         "Trip at tt, 0.60 V, 27 C, 5 kHz: model fitted by make model (schematic blocks),\n"
-         "points from signoff sim trip --at thr_offset (extracted core)")
+         "Trip at tt, 0.60 V, 27 C, 5 kHz, core extracted: model fitted by signoff sim model,\n"
+         "points from signoff sim trip --at thr_offset (make threshold)")
     return 0
 
 
