@@ -420,11 +420,46 @@ the schematic.
   lies near 30 kHz. Fix: the model puts one pole (tau_input) ahead of the squarer,
   fitted from the mean of AVGB - AVGA for a 60 mV sine at 1 and 20 kHz. It is 5.5 us at tt with
   the extracted core, and the model then trips at 53.0 mV at 1 kHz and 67.8 mV at 20 kHz. The
-  stretch row on the model's flatness (1.5 dB) is therefore missed, by the same rise that the
-  transistors show. A flatter trip needs a faster core, that is more current in its pairs.
+  stretch row on the model's flatness (1.5 dB) was therefore missed, by the same rise that the
+  transistors show. The fix is in the core (section Squarer speed).
 
 - A .noise run on the model's core deck, to give the datasheet a noise figure at AVGB - AVGA from
   the whole core, stopped at its operating point ("Too many iterations without convergence" at tt
   on the schematic, ``make model``): the core's DC solution needs the supply ramp that the
   transient gives it. Fix: none in the model deck; the datasheet's noise stays the estimate from
   the averager's own .noise bench and kT/C, and says so.
+
+Squarer speed
+-------------
+
+- The model's trip spread 0.69 to 2.32 dB from 1 to 20 kHz over the five corners (2.13 dB at
+  tt, 2.32 dB at ss_cold) against the 1.5 dB of the stretch row model_flatness, with M6 at W/L
+  1500/1 and the pfet pair on 2.5 nA (``signoff run signoff/powerdetect.toml``, extracted core,
+  SIGNOFF PASS with the stretch row missed). The transistors rise the same way, so the cause lies
+  in the squarer, not in the model.
+- Trials on the schematic at tt (``make model``; 1.46 dB and tau_input 4.08 us as drawn then)
+  looked for the slow node. A quarter of the gate area of M1 and M2 (GN) gave 1.59 dB and
+  4.38 us, a quarter of M7's (OUT) 1.46 dB and 4.08 us, a quarter of M6's with its n-well
+  unchanged 1.52 dB and 4.16 us. A quarter of the n-well junction on GP (DNWA, DNWB), which no
+  layout change gives alone, gave 0.96 dB and 2.78 us. The slow node is GP: its n-well of
+  2664 um2 to the substrate, on the resistance of the pfet pair at 2.5 nA.
+- M6 at W/L 750/0.5, the same W/L at half the length, shrinks GP's n-well to 1141 um2. Redrawn
+  and extracted, the spread was 0.67 to 2.00 dB (1.75 dB at tt, 2.00 dB at ss_cold; ``signoff
+  sim signoff/powerdetect.toml model``), still above 1.5 dB at tt and ss_cold.
+- Fix: with that M6, the sink MN runs the pfet pair at 5 nA (four in series instead of eight),
+  which halves GP's resistance. Extracted, the spread is 0.66 to 1.43 dB and tau_input 3.38 us at
+  tt (same command). This undoes part of the fix for R5 above: at sf 0.54 V 0 C the sink keeps
+  42 mV at zero input instead of 57 mV and K falls from 7.74 to 7.02 1/V; at fs 0.54 V 70 C K
+  falls from 6.11 to 5.76 1/V, and the core draws 43 nA at tt instead of 30 nA (``make block
+  BENCH=core``, schematic). Every row still holds in the full sign-off run, and the DC trips of
+  the 40 mismatch samples spread wider: 26.2 to 47.6 mV at ss 0.54 V 0 C (27.2 to 44.0 mV
+  before) and 23.9 to 62.8 mV at sf 0.54 V 0 C (26.6 to 55.8 mV before), inside 18 to 71 mV.
+  At ss 0.54 V 0 C the mean DC trips of the two polarities are 36.6 and 41.0 mV, 4.5 mV apart
+  instead of 1.8 mV (``make mc CORNER=ss VDD=0.54 TEMP=0 SEEDS=40``, core extracted): with less
+  headroom in its sink, half A, whose common mode follows X/2, loses more gain on one polarity.
+  A sine averages both, so the trip rows see the mean of the two.
+- One run of ``make threshold`` with this core, the trip deck at tt with VCM 10 mV below
+  mid-supply and THR - VCM at 2 mV, stopped 89 us into the power-up with "timestep too small" at
+  VBP. The same deck with a 2 us step limit, or with gear integration, completes and trips at
+  39.76 mV, so the stop is ngspice's trapezoidal step control, not the circuit. No point of the
+  sign-off run stopped, so the benches keep their 4 us step and the default method.

@@ -143,9 +143,10 @@ come from the schematic. The rows named in the last column run with the extracte
      - At fs 0.54 V 70 C the W/L 300 pfet pair's zero-bias current sets the core's input
        resistance to 296 kohm, and the 50 kohm source halves K. Trip 84.1 mV
      - high
-     - The pfet pair runs at 2.5 nA with W/L 75, a quarter of the zero-bias current at the same
-       cold headroom
-     - trip_corners at fs_hot and its extremes; core block bench (R_in 886 kohm at fs 70 C)
+     - The pfet pair is W/L 75, with a quarter of the zero-bias current of W/L 300, and runs at
+       5 nA (2.5 nA at first, raised for the squarer's speed; see the design notes, section
+       Squarer speed)
+     - trip_corners at fs_hot and its extremes; core block bench (R_in 875 kohm at fs 70 C)
    * - D5
      - With the reference absent after power-up and 20 mV peak applied, FLAG stays high for
        about 50 ms, a false wake-up on a chip whose reference starts late

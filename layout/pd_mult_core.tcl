@@ -36,10 +36,10 @@ proc mp {pos half} {
 }
 
 proc mn {pos half} {
-    set order {A B C D E F G H}
+    set order {A B C D}
     set index [lsearch $order $pos]
     set drain [expr {$index == 0 ? "GP$half" : "N$pos$half"}]
-    set source [expr {$index == 7 ? "VSS" : "N[lindex $order [expr {$index + 1}]]$half"}]
+    set source [expr {$index == 3 ? "VSS" : "N[lindex $order [expr {$index + 1}]]$half"}]
     return [unit MN$pos$half nfet 2 4 2 VBN $drain $source VSS]
 }
 
@@ -54,7 +54,7 @@ proc dummy {model w l net} {
 #   M4 M5  D  M4A M4B M5B M5A M5A M5B M4B M4A  D                         n-well islands on GPA, GPB
 #   M1 M2  D  M1A M1B M2B M2A M2A M2B M1B M1A  D                         p-well islands, deep n-well
 #   M3 M7  D  M7A M3A.A M3A.B M7B M7B M3B.B M3B.A M7A  D                 p-well islands, deep n-well
-#   MN     D  MNA.A MNA.B MNB.B MNB.A ... MNG.A MNG.B MNH.B MNH.A  D     substrate
+#   MN     D  MNA.A MNA.B MNB.B MNB.A MNC.A MNC.B MND.B MND.A  D         substrate
 # Each entry holds the units and the gap between them.
 set rows {}
 
@@ -63,11 +63,11 @@ foreach {pos half} {A A A B B B B A C A C B D B D A} {lappend row [mp $pos $half
 lappend row [dummy pfet 4 2 VDD]
 lappend rows [list $row 0.5]
 
-set row [list [dummy pfet 25 1 VDD]]
+set row [list [dummy pfet 12.5 0.5 VDD]]
 foreach half {A B B A A B B A A B B A} {
-    lappend row [unit M6$half pfet 25 1 10 GP$half VSS S$half GP$half]
+    lappend row [unit M6$half pfet 12.5 0.5 10 GP$half VSS S$half GP$half]
 }
-lappend row [dummy pfet 25 1 VDD]
+lappend row [dummy pfet 12.5 0.5 VDD]
 lappend rows [list $row 2.0]
 
 set row [list [dummy pfet 12.5 1 VDD]]
@@ -98,7 +98,7 @@ lappend row [dummy nfet 20 4 VDD]
 lappend rows [list $row 1.5]
 
 set row [list [dummy nfet 2 4 VSS]]
-foreach {pos half} {A A A B B B B A C A C B D B D A E A E B F B F A G A G B H B H A} {
+foreach {pos half} {A A A B B B B A C A C B D B D A} {
     lappend row [mn $pos $half]
 }
 lappend row [dummy nfet 2 4 VSS]
