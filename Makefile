@@ -30,6 +30,8 @@ sim: netlist
 	cp spice/pd_detector.spice benches/fixture.spice $(SIM)/
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >$(SIM)/.spiceinit
 	cd $(SIM) && ngspice -b $(CURDIR)/benches/sim.sp >run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@! grep -Ei "^error|fatal|no such|could not find|singular|timestep too small" $(SIM)/run.log \
+	  || { echo "sim: ngspice reported an error in $(SIM)/run.log"; exit 1; }
 	$(PYTHON) scripts/plot_flag.py $(SIM)/flag.txt build/plots/flag_$(CORNER)_$(VDD)_$(TEMP).png \
 	  "$(CORNER), $(VDD) V, $(TEMP) C, schematic"
 
@@ -44,8 +46,10 @@ model: netlist
 # THRESHOLD PROGRAMMING CURVE, MODEL AND THREE TRANSISTOR POINTS AT TT
 threshold: layout
 	$(SIGNOFF) sim signoff/powerdetect.toml model --corner tt --out build/signoff/threshold-model
+	# The rows judge the 4.0 mV setting, so away from it signoff sim reports misses and exits 1;
+	# powerdetect.threshold reads only trip_typical and fails unless all three points are there.
 	$(SIGNOFF) sim signoff/powerdetect.toml trip --corner tt --at thr_offset=0.002,0.004,0.008 \
-	  --out build/signoff/threshold
+	  --out build/signoff/threshold || echo "threshold: signoff sim exited $$?, reading its values.csv"
 	$(PYTHON) -m powerdetect.threshold build/signoff/threshold-model/spec/model/tt \
 	  build/signoff/threshold/spec/values.csv doc/threshold.png
 

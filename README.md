@@ -3,9 +3,9 @@
 powerdetect is a signal-power wake-up detector for the always-on domain of a sensor chip in
 SKY130. It squares the front end's differential signal with a dynamic-threshold (DTMOS)
 four-quadrant multiplier, averages the square with a passive RC and compares the average with a
-threshold pin. FLAG rises when a 5 kHz sine passes about 54 mV peak. It runs from 0.54 to 0.66 V
-and 0 to 70 C on a 10 nA reference and draws 48 nW at 0.60 V (tt figures of the sign-off run
-under Results, with the core extracted).
+threshold pin. FLAG rises when a 5 kHz sine passes about 53 mV peak. It runs from 0.54 to 0.66 V
+and 0 to 70 C on a 10 nA reference and draws 57 nW at 0.60 V (tt figures of the sign-off run
+under Results, with the core extracted). doc/datasheet.md is its datasheet.
 
 ```
  INP ──┬─────────────────────── XP ─┐
@@ -31,32 +31,36 @@ at 0.54 and 0.66 V and 0 and 70 C where the row says so.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Trip amplitude, tt | 40 to 60 mV peak | 54.3 mV | met |
-| Trip amplitude, every corner and extreme | 30 to 80 mV peak | 50.0 to 65.2 mV | met |
-| FLAG rise after a step to 100 mV peak | at most 2 ms | 0.45 to 1.01 ms | met |
-| FLAG with 20 mV peak from power-up | at most 10 % of VDD | at most 3.3 % | met |
+| Trip amplitude, tt | 40 to 60 mV peak | 53.0 mV | met |
+| Trip amplitude, every corner and extreme | 30 to 80 mV peak | 49.9 to 65.4 mV | met |
+| FLAG rise after a step to 100 mV peak | at most 2 ms | 0.46 to 0.88 ms | met |
+| FLAG with 20 mV peak from power-up | at most 10 % of VDD | at most 3.2 % | met |
 | DC trip of 40 mismatch samples in 18 to 71 mV, ss 0.54 V 0 C | at least 38 of 40 | 40 of 40 | met |
-| Power, tt | at most 1.6 uW | 0.048 uW | met |
+| Power, tt | at most 1.6 uW | 0.057 uW | met |
 | Product sign in test mode, every corner and extreme | 4 quadrants | 4 | met |
-| Tester K against the DC slope, tt | at most 10 % | 0.79 % | met |
-| Model trip against transistors | at most 1 dB | no model yet | open |
+| Tester K against the DC slope, tt | at most 10 % | 0.89 % | met |
+| Model trip against transistors, five corners (model) | at most 1 dB | 0.29 to 0.42 dB | met |
+| Model trip from 1 to 20 kHz, five corners (model, stretch) | at most 1.5 dB | 0.66 to 1.43 dB | met |
 
 Our own rows hold FLAG to one rising edge on the amplitude ramp; the hysteresis to 0.5 to 3 mV
-at every corner and extreme (1.17 to 2.32 mV) and on every mismatch sample (1.58 to 1.90 mV);
-FLAG low again after the input steps back to 20 mV peak (at most 0.09 % of VDD); the trip with
-VCM at VDD/2 within 10 mV (55.4 to 56.6 mV at ss_cold) and with TY at either rail in normal mode
-(54.3 to 65.2 mV, FLAG at most 3.3 % from power-up); FLAG low while the reference current is
-absent for 5 ms, with the IREF pin open, and while it rises slowly (at most 3.3 % of VDD); and
-40 of 40 mismatch samples at sf 0.54 V 0 C with both DC trips in the window and FLAG released.
+at every corner and extreme (1.17 to 2.14 mV), on every mismatch sample (1.62 to 1.92 mV) and
+in the comparator block that the model is fitted to (1.45 to 2.11 mV); FLAG low again after the
+input steps back to 20 mV peak (at most 0.13 % of VDD); the trip with VCM at VDD/2 within 10 mV
+(55.3 to 55.7 mV at ss_cold) and with TY at either rail in normal mode (53.0 to 64.8 mV, FLAG at
+most 3.2 % from power-up); FLAG low while the reference current is absent for 5 ms, with the IREF
+pin open, and while it rises slowly (at most 3.2 % of VDD); and 40 of 40 mismatch samples at sf
+0.54 V 0 C with both DC trips in the window and FLAG released. The model rows come from the
+Verilog-A model (model/powerdetect.va), fitted at each corner to block runs with the extracted
+core; doc/datasheet.md describes it and gives its parameters.
 The open items are in signoff/pending, the design's failures and their fixes in
 doc/design_notes.rst, and the review's findings with the rows that cover them in
 doc/design_review.rst.
 
-The tt trip is 53.2 mV on the schematic alone (`signoff sim signoff/powerdetect.toml trip
---corner tt --schematic`) and 54.3 mV with the extracted core (the run above).
+The tt trip is 52.9 mV on the schematic alone (`signoff sim signoff/powerdetect.toml trip
+--corner tt --schematic`) and 53.0 mV with the extracted core (the run above).
 
-The core is drawn in common centroid by layout/pd_mult_core.tcl. It covers 28,660 um2, has no
-DRC error and matches its schematic in LVS, and its extracted K is 6.45 to 8.28 /V at tt,
+The core is drawn in common centroid by layout/pd_mult_core.tcl. It covers 18,722 um2, has no
+DRC error and matches its schematic in LVS, and its extracted K is 6.43 to 7.98 /V at tt,
 ss_cold and ff_hot (`signoff run signoff/powerdetect_core.toml`, SIGNOFF PASS).
 
 ![pd_mult_core](doc/pd_mult_core.png)
@@ -105,6 +109,8 @@ and prints signoff/pending. Other targets:
 | `make drc lvs pex` | signoff's own DRC, LVS and extraction of the drawn core |
 | `make layout-png` | doc/pd_mult_core.png, the layout drawn by KLayout from the GDS |
 | `make transfer` | AVGB - AVGA on a slow amplitude ramp at tt, ss 0.54 V 0 C and ff 0.66 V 70 C, on the schematic |
+| `make model CORNER=tt VDD=0.60 TEMP=27` | fits the Verilog-A model at one corner on the schematic, prints its parameters and its trip beside the transistors' |
+| `make threshold` | doc/threshold.png: trip against THR - VCM on the model, with three transistor points, core extracted |
 | `make datasheet VALUES=build/signoff/powerdetect/spec/values.csv` | the datasheet's plots and its electrical table from a sign-off run's values |
 
 The project needs ngspice, xschem, Magic, KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with
@@ -120,7 +126,8 @@ OPEN means that everything that failed is listed in signoff/pending.
 | layout/pd_mult_core.tcl | the core's layout, a Magic script |
 | spice/pd_detector.spice | top level |
 | benches/ | detector testbenches, benches/blocks/ for the leaves |
-| powerdetect/ | production tester, corner and mismatch tables (Python) |
+| model/powerdetect.va | the Verilog-A behavioural model |
+| powerdetect/ | production tester, model fit, corner and mismatch tables (Python) |
 | signoff/ | sign-off configurations (powerdetect.toml, powerdetect_core.toml), the locked limits and the pending list |
 | tests/ | tests of the Python, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design notes, design review, corner and mismatch runs, plots |

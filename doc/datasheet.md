@@ -5,14 +5,16 @@ the front end's differential signal and asserts FLAG when the signal's power pas
 so the rest of the chip can sleep until something happens. A dynamic-threshold (DTMOS)
 four-quadrant multiplier squares the signal, a passive RC averages the square, and a comparator
 with hysteresis compares the average with the THR pin. FLAG rises when a 5 kHz sine passes about
-54 mV peak. The detector runs from 0.54 to 0.66 V and 0 to 70 C on a 10 nA reference.
+53 mV peak. The detector runs from 0.54 to 0.66 V and 0 to 70 C on a 10 nA reference.
 
 ## Features
 
-- Trip at 54.3 mV peak at tt 0.60 V 27 C, and 50.0 to 65.2 mV peak at every corner and extreme
-  (full sign-off run recorded in powerdetect, section Results, core extracted)
-- 48 nW at 0.60 V including the reference current (same run)
-- FLAG within 2 ms of a step to 100 mV peak, with one rising edge on a slow amplitude ramp
+- Trip at 53.0 mV peak at tt 0.60 V 27 C, and 49.9 to 65.4 mV peak at every corner and extreme
+  (the sign-off run of the electrical table below, core extracted)
+- 57 nW at 0.60 V including the reference current (same run)
+- FLAG within 0.9 ms of a step to 100 mV peak, with one rising edge on a slow amplitude ramp
+- Trip within 1.5 dB from 1 to 20 kHz at every corner (model fitted to the extracted core, same
+  run)
 - Untrimmed: 40 of 40 mismatch samples at ss 0.54 V 0 C trip between 18 and 71 mV DC
 - Test mode that measures the multiplier's gain K on the tester from four threshold trips
 - FLAG held low while the reference current is absent, late or slow
@@ -42,52 +44,89 @@ own gate, and the NMOS bodies sit in isolated p-wells in one deep n-well on VDD.
 | VDD, VSS | supply | 0.54 to 0.66 V, ground and substrate |
 | INP, INN | input | differential signal, common mode at VCM, from a 50 kohm source per side |
 | VCM | input | VDD/2 within 10 mV. It is the zero of THR and TY |
-| THR | input | trip threshold, V(THR) - V(VCM) = 4.0 mV for the 54 mV trip |
+| THR | input | trip threshold, V(THR) - V(VCM) = 4.0 mV for the 53 mV trip |
 | IREF | input | 10 nA drawn out of the pin. FLAG stays low while it is absent |
 | TEST | input | high selects test mode, where Y follows TY |
 | TY | input | tester's Y input. In normal mode any level from VSS to VDD |
 | FLAG | output | high while the mean square exceeds the threshold, drives 20 fF |
 
 VCM must be supplied at mid-supply. The trip_vcm row holds the trip with VCM at VDD/2 - 10 mV and
-VDD/2 + 10 mV at ss 0.54 V 0 C, where the core's headroom is smallest. The full sign-off run
-gives 55.4 to 56.6 mV peak there (powerdetect, section Results, core extracted). A VCM further
-from mid-supply is not covered.
+VDD/2 + 10 mV at ss 0.54 V 0 C, where the core's headroom is smallest. The sign-off run gives
+55.3 to 55.7 mV peak there (core extracted). A VCM further from mid-supply is not covered.
 
-THR is set once. V(THR) - V(VCM) = 4.0 mV puts the tt trip near 54 mV. Because the averaged
+THR is set once. V(THR) - V(VCM) = 4.0 mV puts the tt trip near 53 mV. Because the averaged
 output grows with the square of the amplitude, the trip rises roughly with the square root of
 V(THR) - V(VCM), so doubling it moves the trip up by about 40 %. Only the 4.0 mV setting is
-covered by the rows below.
+covered by the rows of the electrical table.
 
-<!-- model: threshold programming curve. Trip amplitude against V(THR) - V(VCM) from the model,
-     checked on transistors at three points, with the run that made each -->
+![Trip against the threshold setting](threshold.png)
+
+Trip amplitude at tt 0.60 V 27 C and 5 kHz against V(THR) - V(VCM), with the core extracted
+(`make threshold`): the line is the model fitted by the sign-off bench `model` at tt, run at nine
+settings from 1 to 8 mV, and the dots are the transistors at 2, 4 and 8 mV (`signoff sim
+signoff/powerdetect.toml trip --corner tt --at thr_offset=0.002,0.004,0.008`). The model gives
+42.80, 55.43 and 75.73 mV there and the transistors 39.80, 53.02 and 74.40 mV, so the model reads
+0.15 to 0.63 dB high. In that run one point away from the locked setting, VCM 10 mV below
+mid-supply with THR - VCM at 2 mV, stopped 89 us into its power-up with ngspice's "timestep too
+small" at VBP; the same deck run by hand with a 2 us step limit, or with gear integration,
+completes and trips at 39.76 mV. Only the 4.0 mV setting is judged by the sign-off rows.
 
 ## Electrical characteristics
 
-The table below is generated from a signoff values.csv. Every row is judged on transistors at the
-five corners of the specification: tt (0.60 V, 27 C), ss_cold (0.54 V, 0 C, res and cap high),
-ff_hot (0.66 V, 70 C, res and cap low), sf_hot and fs_hot (0.54 V, 70 C), and where the row says so
-also at 0.54 and 0.66 V and 0 and 70 C at each. Min and max are taken over every point of the row
-in the csv, so a csv of a partial run gives a partial table. Until this table is generated from
-a full sign-off run, the record is the table in powerdetect, section Results.
+The table below is generated by `make datasheet` from the values.csv of one `signoff run
+signoff/powerdetect.toml`, which ended in SIGNOFF PASS, with the core (pd_mult_core) extracted
+from its layout with wire capacitance and the other leaves as schematics. The rows are judged at
+the five corners of the specification: tt (0.60 V, 27 C), ss_cold (0.54 V, 0 C, res and cap
+high), ff_hot (0.66 V, 70 C, res and cap low), sf_hot and fs_hot (0.54 V, 70 C), and where the
+row says so also at 0.54 and 0.66 V and 0 and 70 C at each. Min and max are taken over every
+point of the row. Every row comes from transistors except model_agreement and model_flatness,
+which come from the behavioural model (see Behavioural model), and model_hysteresis, which comes
+from the comparator block bench that the model is fitted to.
 
-The table below comes from the trip bench alone at tt (`signoff sim signoff/powerdetect.toml trip
---corner tt`), whose csv was copied to build/signoff/trip_tt.sim.trip before the next run reused
-its folder, so its decks were not kept. That run printed pd_bias, pd_testmux, pd_mult_wells,
-pd_averager and pd_comparator as its schematics, so the core was the extracted one.
-
-<!-- electrical table: generated by scripts/datasheet_table.py from build/signoff/trip_tt.sim.trip/spec/values.csv (signoff sim signoff/powerdetect.toml trip --corner tt) -->
+<!-- electrical table: generated by scripts/datasheet_table.py from build/signoff/powerdetect/spec/values.csv (signoff run signoff/powerdetect.toml) -->
 | Row | Limit | Min | Typ (tt) | Max | Unit | Points | Netlist |
 |---|---|---|---|---|---|---|---|
-| trip_typical | 40 to 60 | 54.33 | 54.33 | 54.33 | mV | 1 | schematic |
-| trip_corners | 30 to 80 | 52.42 | 54.33 | 57.4 | mV | 4 | schematic |
-| flag_edges | at most 1 | 1 | 1 | 1 | edges | 4 | schematic |
-| flag_edges_corners | at most 1 | 1 | 1 | 1 | edges | 1 | schematic |
-| trip_ty_rails | 30 to 80 | 54.33 | 54.33 | 54.33 | mV | 2 | schematic |
+| trip_typical | 40 to 60 | 53.02 | 53.02 | 53.02 | mV | 1 | schematic |
+| trip_corners | 30 to 80 | 49.92 | 53.02 | 65.44 | mV | 20 | schematic |
+| flag_rise | at most 2 | 0.4649 |  | 0.8811 | ms | 20 | schematic |
+| flag_quiet | at most 10 | 0.0001586 |  | 3.159 | % of VDD | 20 | schematic |
+| power_typical | at most 1.6 | 0.05654 | 0.05654 | 0.05654 | uW | 1 | schematic |
+| test_sign | at least 4 | 4 |  | 4 | quadrants | 20 | schematic |
+| tester_gain | at most 10 | 0.8945 | 0.8945 | 0.8945 | % | 1 | schematic |
+| model_agreement | at most 1 | 0.2889 | 0.3866 | 0.4218 | dB | 5 | schematic |
+| model_flatness | at most 1.5 | 0.6596 | 1.188 | 1.432 | dB | 5 | schematic |
+| flag_edges | at most 1 | 1 | 1 | 1 | edges | 20 | schematic |
+| flag_edges_corners | at most 1 | 1 | 1 | 1 | edges | 5 | schematic |
+| hysteresis | 0.5 to 3 | 1.167 | 1.469 | 2.143 | mV | 20 | schematic |
+| hysteresis_corners | 0.5 to 3 | 1.282 | 1.469 | 2.106 | mV | 5 | schematic |
+| flag_release | at most 10 | 2.9e-05 | 0.0002116 | 0.1281 | % of VDD | 20 | schematic |
+| flag_release_corners | at most 10 | 0.0002116 | 0.0002116 | 0.0529 | % of VDD | 5 | schematic |
+| hysteresis_mismatch_min | at least 0.5 | 1.62 |  | 1.897 | mV | 40 | schematic |
+| hysteresis_mismatch_max | at most 3 | 1.641 |  | 1.917 | mV | 40 | schematic |
+| trip_vcm | 30 to 80 | 55.31 |  | 55.69 | mV | 2 | schematic |
+| dc_trip_vcm | at least 1 | 1 |  | 1 | both polarities in window | 2 | schematic |
+| trip_ty_rails | 30 to 80 | 53.02 | 53.02 | 64.81 | mV | 10 | schematic |
+| quiet_ty_rails | at most 10 | 0.0006433 |  | 3.184 | % of VDD | 10 | schematic |
+| late_bias | at most 10 | 0.0001581 | 0.0006281 | 3.153 | % of VDD | 20 | schematic |
+| late_bias_corners | at most 10 | 0.0002011 | 0.0006281 | 3.153 | % of VDD | 5 | schematic |
+| late_bias_open_pin | at most 10 | 0.000201 | 0.0006281 | 3.153 | % of VDD | 10 | schematic |
+| trip_release_mismatch_sf | at least 0.95 | 1 |  | 1 | share of samples | 1 | schematic |
+| model_hysteresis | 0.5 to 3 | 1.449 | 1.726 | 2.108 | mV | 5 | schematic |
 
-Values of `signoff sim signoff/powerdetect.toml trip --corner tt`, read from build/signoff/trip_tt.sim.trip/spec/values.csv. Typ is the value at tt (0.60 V, 27 C), taken from a row on the same figure where the row itself has no point there. The Netlist column is signoff's own label. In this run: no cell extracted from the layout (no decks beside the csv name one).
+Values of `signoff run signoff/powerdetect.toml`, read from build/signoff/powerdetect/spec/values.csv. Typ is the value at tt (0.60 V, 27 C), taken from a row on the same figure where the row itself has no point there. The Netlist column is signoff's own label. In this run: pd_mult_core simulated as extracted from the layout, the other leaves as schematics.
 <!-- end of electrical table -->
 
-<!-- model: the model's rows (model_agreement, model_flatness) with the run that made them -->
+The model rows come from the sign-off bench `model` of the same run. At each corner it fits the
+model to block runs on transistors with the extracted core, then runs the trip bench on the model
+and on the transistors. model_agreement is the magnitude of 20 log10 of the model's 5 kHz trip
+over the transistors': 0.29 to 0.42 dB, the model tripping 2.2 to 3.1 mV above the transistors
+at every corner. model_flatness is the spread of the model's trip at 1, 2, 5, 10 and 20 kHz: at
+tt the model trips at 53.15, 54.31, 55.43, 56.31 and 60.94 mV (1.19 dB), and the widest spread
+is 1.43 dB at ss_cold (55.99 to 66.02 mV). The transistors with the
+extracted core trip at 52.81, 52.83, 53.02, 53.80 and 57.43 mV at tt at the same frequencies
+(`signoff sim signoff/powerdetect.toml trip --corner tt --at frequency=1000,2000,10000,20000`, and
+the 5 kHz point of the sign-off run), a spread of 0.73 dB, so the model's single pole ahead of the
+squarer overstates the loss at 20 kHz by about 0.5 dB.
 
 ## Plots
 
@@ -96,17 +135,15 @@ Values of `signoff sim signoff/powerdetect.toml trip --corner tt`, read from bui
 AVGB - AVGA, averaged over each period of a 5 kHz input whose amplitude ramps from 0 to 90 mV
 peak at 1.5 mV/ms, at tt 0.60 V 27 C, ss 0.54 V 0 C with res and cap high and ff 0.66 V 70 C with
 res and cap low (`make transfer`, every leaf a schematic, the core too). The dots mark FLAG's
-first rising edge: 53.2, 54.5 and 60.6 mV peak. FLAG rises with the average about 1 mV above
+first rising edge: 52.9, 55.3 and 60.7 mV peak. FLAG rises with the average about 1 mV above
 THR - VCM, because the comparator's rising trip sits half the hysteresis above its threshold and
 the signal and threshold pairs do not have exactly equal gains.
 
 ![Trip amplitude at every corner](trip.png)
 
 Trip amplitude of every corner and extreme against the 30 to 80 mV window, and at tt against the
-40 to 60 mV window, made by scripts/plot_trip.py from the values.csv of the runs named in its
-title. The committed image shows three one-corner runs of the trip bench, at tt, ss_cold and
-ff_hot, each with the extracted core (the tt run's decks were not kept, see above). sf_hot and
-fs_hot are missing from it. `make datasheet` redraws it from a full sign-off run.
+40 to 60 mV window, made by scripts/plot_trip.py (`make datasheet`) from the values.csv of the
+sign-off run of the electrical table, core extracted.
 
 ![DC trips of 40 mismatch samples](mc_ss_0.54_0.png)
 
@@ -118,10 +155,64 @@ Mismatch at ss 0.54 V 0 C.
 ![Core layout](pd_mult_core.png)
 
 The multiplier core as drawn by its Magic script, in common centroid, plotted from the GDS by
-`make layout-png`. It covers 28,660 um2, has no DRC error and matches its schematic in LVS
+`make layout-png`. It covers 18,722 um2, has no DRC error and matches its schematic in LVS
 (`signoff run signoff/powerdetect_core.toml`).
 
-<!-- model: description of the Verilog-A model, its parameters and the blocks they come from -->
+## Behavioural model
+
+model/powerdetect.va holds one Verilog-A module, pd_detector_model, with the detector's ten pins
+in the order of pd_detector. OpenVAF compiles it for ngspice (`pre_osdi`), and it uses only
+`tanh`, `ln`, `cosh` and `ddt`, so it runs in any continuous-time simulator. Its equations:
+
+- Input pole. XP, XN and Y (Y = INP in normal mode, TY while TEST is above VDD/2) each pass one
+  pole of tau_input, the squarer's own speed.
+- Squarer. OUTB - OUTA = out_offset + k vc² [ln cosh((XN - Y)/vc) - ln cosh((XP - Y)/vc)], all
+  inputs taken from VCM. For small inputs this is k X Y, so (k/2) X² in normal mode; vc sets the
+  compression at large inputs.
+- Averager. One pole of tau_average on OUTB - OUTA gives AVGB - AVGA.
+- Comparator. u = (AVGB - AVGA) - thr_gain (THR - VCM) - cmp_offset drives a state s with
+  tau_compare ds/dt = tanh(gain u + feedback s) - s. With feedback above 1 the stage is bistable,
+  and its two folds lie hysteresis/2 either side of u = 0. FLAG = VDD (1 + s)/2 through r_flag.
+- Pins. VDD draws i_supply, and IREF is r_iref to VDD.
+
+The model has no noise and no mismatch, and it does not hold FLAG low while IREF is absent or
+late: those are covered on transistors only.
+
+`python3 -m powerdetect.model` fits it at one corner from block runs on transistors:
+
+| Parameter | Block run it comes from |
+|---|---|
+| k, vc, out_offset | core in normal mode behind the front end's 50 kohm, X ramped from -100 to +100 mV over 100 ms; ln cosh fitted to the even part of AVGB - AVGA |
+| tau_input | mean of AVGB - AVGA for a 60 mV peak sine at 1 and 20 kHz |
+| tau_average | step of the input, with the core's output resistance included |
+| cmp_offset, thr_gain, hysteresis | comparator alone, THR swept up and down at two signal levels |
+| gain, tau_compare | comparator delays at 0.5 and 2 mV overdrive |
+| i_supply, r_iref | supply current and the IREF pin's voltage at zero input |
+
+The sign-off bench `model` runs the fit at each of the five corners with the extracted core, then
+runs the trip bench on the model at 1, 2, 5, 10 and 20 kHz and on the transistors at 5 kHz.
+`make model CORNER=tt VDD=0.60 TEMP=27` does the same on the schematic and writes the parameter
+table into build/model/. The fitted parameters of the sign-off run:
+
+| Parameter | Unit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| k | 1/V | 8.061 | 8.149 | 5.819 | 6.550 | 4.704 |
+| vc | mV | 57.61 | 52.54 | 76.27 | 72.13 | 94.72 |
+| out_offset | mV | 0.0004 | -0.0054 | 0.0614 | -0.0008 | 0.0161 |
+| tau_input | us | 3.38 | 4.05 | 0.77 | 3.16 | 1.50 |
+| tau_average | ms | 0.3958 | 0.5260 | 0.2631 | 0.4225 | 0.3342 |
+| cmp_offset | mV | -0.0104 | 0.1047 | -0.1289 | 0.2879 | -0.2627 |
+| thr_gain |  | 1.0114 | 1.0557 | 1.0090 | 1.0243 | 1.0314 |
+| hysteresis | mV | 1.7261 | 1.5951 | 2.0839 | 2.1083 | 1.4491 |
+| gain | 1/V | 1852 | 1823 | 1847 | 1650 | 1845 |
+| feedback |  | 3.3781 | 3.2806 | 3.7615 | 3.5740 | 3.0918 |
+| tau_compare | us | 709.8 | 905.8 | 610.2 | 922.3 | 367.4 |
+| i_supply | nA | 83.57 | 66.73 | 194.90 | 85.53 | 239.20 |
+| r_iref | Mohm | 32.87 | 47.30 | 15.55 | 37.90 | 10.56 |
+
+The run is the sign-off run of the electrical table (`signoff run signoff/powerdetect.toml`,
+core extracted); the values are copied from the parameters.md that the model bench writes in
+each corner's folder.
 
 ## Production test
 
@@ -137,9 +228,9 @@ The tester measures K on the multiplier itself, with the averager and comparator
 Every trip is found from the same side, so the comparator's offset and half its hysteresis add the
 same amount to all four trips and cancel in the sum. The multiplier's own offset cancels in the
 same way. With X = Y = 40 mV, 4 X Y = 6.4e-3 V², so one 0.25 mV step in one trip moves K by
-0.039 /V, about 0.6 % of a K near 6.6 /V. The full sign-off run (powerdetect, section Results)
-gives the tester's K within 0.79 % of the multiplier's DC slope at tt (limit 10 %). `make tester` runs the
-procedure on the transistors and writes its table in build/tester/.
+0.039 /V, about 0.6 % of a K near 6.8 /V. In the sign-off run of the electrical table the tester
+finds K = 6.758 /V at tt against a DC slope of 6.819 /V at the same X and Y, 0.89 % apart (limit
+10 %). `make tester` runs the procedure on the transistors and writes its table in build/tester/.
 
 ## What is not covered
 
@@ -175,4 +266,6 @@ ramps the supply and the feed over 10 us and runs to 2 ms.
 
 The PDK's card reports a singular matrix at its anode, gmin and source stepping both fail, and the
 transient stays near 0 V instead of 100 mV. The local card gives Ohm's law at all three corners.
-The open item stays listed in signoff/pending until the PDK's own card runs.
+Every row of the electrical table runs with the local card. The deviation is a choice of model
+card, not an unmet figure; a design that moves to the PDK's card must first pass this bench
+with it.
