@@ -162,7 +162,7 @@ The multiplier core as drawn by its Magic script, in common centroid, plotted fr
 
 model/powerdetect.va holds one Verilog-A module, pd_detector_model, with the detector's ten pins
 in the order of pd_detector. OpenVAF compiles it for ngspice (`pre_osdi`), and it uses only
-`tanh`, `ln`, `cosh` and `ddt`, so it runs in any continuous-time simulator. Its equations:
+`tanh`, `ln`, `cosh` and `ddt`, with no events, timers or delays. Its equations:
 
 - Input pole. XP, XN and Y (Y = INP in normal mode, TY while TEST is above VDD/2) each pass one
   pole of tau_input, the squarer's own speed.
