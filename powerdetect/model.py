@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fit
-from .simulator import SimulationError, own_corner, read_log, signoff_corner, write_spiceinit
+from .simulator import SimulationError, add_corner_arguments, own_corner, read_log, signoff_corner, write_spiceinit
 
 SOURCE = Path("model/powerdetect.va")
 TOP = Path("spice/pd_detector.spice")
@@ -251,9 +251,7 @@ def table(corner, netlist_kind, parameters, common_mode, trips):
 def _arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m powerdetect.model",
                                      description="Fits the Verilog-A model to block runs and compares its trip.")
-    parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff", "sf", "fs"))
-    parser.add_argument("--vdd", default="0.60")
-    parser.add_argument("--temp", default="27")
+    add_corner_arguments(parser)
     parser.add_argument("--res", default="typical", choices=("typical", "high", "low"))
     parser.add_argument("--cap", default="typical", choices=("typical", "high", "low"))
     return parser.parse_args(argv)

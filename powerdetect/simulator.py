@@ -30,6 +30,13 @@ class Corner:
     netlist: Path
 
 
+def add_corner_arguments(parser):
+    """The --process, --vdd and --temp options of a tool that runs at a corner of its own."""
+    parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff", "sf", "fs"))
+    parser.add_argument("--vdd", default="0.60")
+    parser.add_argument("--temp", default="27")
+
+
 def signoff_corner():
     """The corner, run folder and netlists that signoff hands a command bench."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")

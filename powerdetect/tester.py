@@ -8,8 +8,8 @@ from pathlib import Path
 
 from .gain import GainError, Point, error_pct, product_gain
 from .procedure import Staircase, TripError, find_trip, value_at
-from .simulator import (PROBES, SimulationError, own_corner, quadrant_deck, read_table, run_ngspice, signoff_corner,
-                        write_spiceinit)
+from .simulator import (PROBES, SimulationError, add_corner_arguments, own_corner, quadrant_deck, read_table,
+                        run_ngspice, signoff_corner, write_spiceinit)
 
 X = 40e-3  # V, forced differential input
 Y = 40e-3  # V, forced TY - VCM
@@ -41,9 +41,7 @@ class Result:
 def _arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m powerdetect.tester",
                                      description="Production test of K on the whole detector in ngspice.")
-    parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff", "sf", "fs"))
-    parser.add_argument("--vdd", default="0.60")
-    parser.add_argument("--temp", default="27")
+    add_corner_arguments(parser)
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="ngspice runs at a time")
     return parser.parse_args(argv)
 
