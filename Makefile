@@ -9,6 +9,8 @@ SIGNOFF ?= signoff
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM := build/sim/$(CORNER)_$(VDD)_$(TEMP)
+# lines of an ngspice log that mean the run failed although ngspice exited 0
+NGSPICE_ERRORS := ^error|fatal|no such|could not find|singular|timestep too small
 
 .PHONY: netlist schematics sim tester model threshold block test clean transfer datasheet
 
@@ -30,7 +32,7 @@ sim: netlist
 	cp spice/pd_detector.spice benches/fixture.spice $(SIM)/
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >$(SIM)/.spiceinit
 	cd $(SIM) && ngspice -b $(CURDIR)/benches/sim.sp >run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@! grep -Ei "^error|fatal|no such|could not find|singular|timestep too small" $(SIM)/run.log \
+	@! grep -Ei "$(NGSPICE_ERRORS)" $(SIM)/run.log \
 	  || { echo "sim: ngspice reported an error in $(SIM)/run.log"; exit 1; }
 	$(PYTHON) scripts/plot_flag.py $(SIM)/flag.txt build/plots/flag_$(CORNER)_$(VDD)_$(TEMP).png \
 	  "$(CORNER), $(VDD) V, $(TEMP) C, schematic"
@@ -82,7 +84,7 @@ build/transfer/%/transfer.txt: benches/transfer.sp benches/fixture.spice spice/p
 	cp spice/pd_detector.spice benches/fixture.spice $(@D)/
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >$(@D)/.spiceinit
 	cd $(@D) && ngspice -b $(CURDIR)/benches/transfer.sp >run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@! grep -Ei "^error|fatal|no such|could not find|singular|timestep too small" $(@D)/run.log \
+	@! grep -Ei "$(NGSPICE_ERRORS)" $(@D)/run.log \
 	  || { echo "transfer: ngspice reported an error in $(@D)/run.log"; exit 1; }
 	@test -s $@
 

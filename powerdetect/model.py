@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import fit
-from .simulator import SimulationError, add_corner_arguments, own_corner, read_log, signoff_corner, write_spiceinit
+from .simulator import (SimulationError, add_corner_arguments, ngspice, own_corner, read_log, signoff_corner,
+                        write_spiceinit)
 
 SOURCE = Path("model/powerdetect.va")
 TOP = Path("spice/pd_detector.spice")
@@ -75,19 +76,6 @@ def read_columns(path, names):
 
 
 # SIMULATION
-
-def ngspice(deck, folder):
-    log = Path(folder) / (Path(deck).stem + ".log")
-    try:
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    except FileNotFoundError as error:
-        raise SimulationError(f"cannot start ngspice: {error}") from error
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
-    return log
-
 
 def _replace_once(text, old, new, deck):
     if text.count(old) != 1:

@@ -145,7 +145,8 @@ def quadrant_deck(title, includes, vdd, x, y, stairs, data_file):
     return "\n".join(lines)
 
 
-def run_ngspice(deck, folder):
+def ngspice(deck, folder):
+    """Runs a deck in batch mode in folder; its log, beside the deck, is returned unread."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
     try:
@@ -156,6 +157,12 @@ def run_ngspice(deck, folder):
         raise SimulationError(f"cannot start ngspice: {error}") from error
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+    return log
+
+
+def run_ngspice(deck, folder):
+    """A tester deck: its log must be clean and end with the completion marker."""
+    log = ngspice(deck, folder)
     check_log(log)
     return log
 

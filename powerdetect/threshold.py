@@ -3,7 +3,7 @@ import csv
 import sys
 from pathlib import Path
 
-from .model import ModelError, run_trip, trip_deck
+from .model import MAIN_FREQUENCY, ModelError, run_trip, trip_deck
 from .simulator import SimulationError
 
 THRESHOLDS = (1e-3, 1.5e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3, 7e-3, 8e-3)  # V, THR - VCM on the model
@@ -44,7 +44,8 @@ def model_points(folder):
     root = Path.cwd()
     out = folder / "threshold"
     return {threshold: run_trip(out, f"trip_{threshold * 1e3:g}mV",
-                                trip_deck(root, [header, card], 5e3, osdi=osdi, threshold=threshold))
+                                trip_deck(root, [header, card], MAIN_FREQUENCY, osdi=osdi,
+                                          threshold=threshold))
             for threshold in THRESHOLDS}
 
 
@@ -70,7 +71,8 @@ def plot(model, transistors, output, caption):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m powerdetect.threshold",
                                      description="Trip against THR - VCM on the model, with transistor points.")
-    parser.add_argument("model", type=Path, help="corner folder of a model run, such as build/signoff/threshold-model/spec/model/tt")
+    parser.add_argument("model", type=Path,
+                        help="corner folder of a model run, such as build/signoff/threshold-model/spec/model/tt")
     parser.add_argument("values", type=Path, help="values.csv of signoff sim trip --at thr_offset=...")
     parser.add_argument("output", type=Path)
     args = parser.parse_args(argv)
