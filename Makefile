@@ -4,28 +4,57 @@ VDD ?= 0.60
 TEMP ?= 27
 RES ?= typical
 CAP ?= typical
-PYTHON ?= python3
 SIGNOFF ?= signoff
+KIT ?= sky130A
+
+# PYTHON ENVIRONMENT
+# Every Python step, the sign-off command benches too, runs in build/venv. It is built from
+# requirements.txt on first use and again only when that file changes.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+$(VENV)/ready: requirements.txt
+	$(call need,python3)
+	rm -rf $(VENV)
+	python3 -m venv $(VENV) || { echo "venv: python3 -m venv failed, install python3-venv"; exit 1; }
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+# TOOL CHECK
+# $(call need,TOOL ...) stops a recipe that lacks a tool on PATH; kit stands for $PDK_ROOT/$(KIT).
+need = @for tool in $(1); do \
+	  if [ $$tool = kit ]; then \
+	    [ -n "$$PDK_ROOT" ] || { echo "$@: needs the $(KIT) PDK, but PDK_ROOT is not set" >&2; exit 1; }; \
+	    [ -d "$$PDK_ROOT/$(KIT)/libs.tech" ] || { echo "$@: needs the $(KIT) PDK, not found in $$PDK_ROOT" >&2; exit 1; }; \
+	  else \
+	    command -v $$tool >/dev/null || { echo "$@: needs $$tool, which is not on PATH" >&2; exit 1; }; \
+	  fi; \
+	done
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM := build/sim/$(CORNER)_$(VDD)_$(TEMP)
 # lines of an ngspice log that mean the run failed although ngspice exited 0
 NGSPICE_ERRORS := ^error|fatal|no such|could not find|singular|timestep too small
 
-.PHONY: netlist schematics sim tester model threshold block test clean transfer datasheet
+.PHONY: netlist schematics sim tester model threshold block test pytest clean transfer datasheet venv
 
 # NETLISTS
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/xschem_netlist.sh
+	$(call need,xschem kit)
 	scripts/xschem_netlist.sh $*
 
 # regenerates the committed schematics of the regular cells
-schematics:
+schematics: $(VENV)/ready
 	$(PYTHON) scripts/gen_schematics.py
 
 # WHOLE DETECTOR, 5 KHZ INPUT
-sim: netlist
+sim: netlist $(VENV)/ready
+	$(call need,ngspice kit)
 	rm -rf $(SIM) && mkdir -p $(SIM) build/plots
 	scripts/corner_header.sh $(CORNER) $(TEMP) $(VDD) $(RES) $(CAP) >$(SIM)/header.spice
 	cat $(NETLISTS) >$(SIM)/cells.spice
@@ -38,15 +67,18 @@ sim: netlist
 	  "$(CORNER), $(VDD) V, $(TEMP) C, schematic"
 
 # PRODUCTION TEST ON THE TRANSISTORS
-tester: netlist
+tester: netlist $(VENV)/ready
+	$(call need,ngspice kit)
 	$(PYTHON) -m powerdetect.tester --process $(CORNER) --vdd $(VDD) --temp $(TEMP)
 
 # VERILOG-A MODEL FITTED AT ONE CORNER
-model: netlist
+model: netlist $(VENV)/ready
+	$(call need,ngspice openvaf kit)
 	$(PYTHON) -m powerdetect.model --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --res $(RES) --cap $(CAP)
 
 # THRESHOLD PROGRAMMING CURVE, MODEL AND THREE TRANSISTOR POINTS AT TT
-threshold: layout
+threshold: layout $(VENV)/ready
+	$(call need,$(SIGNOFF) ngspice openvaf kit)
 	$(SIGNOFF) sim signoff/powerdetect.toml model --corner tt --out build/signoff/threshold-model
 	# The rows judge the 4.0 mV setting, so away from it signoff sim reports misses and exits 1;
 	# powerdetect.threshold reads only trip_typical and fails unless all three points are there.
@@ -57,17 +89,20 @@ threshold: layout
 
 # ONE BLOCK BENCH AT ONE CORNER
 block: netlist
+	$(call need,ngspice kit)
 	scripts/block.sh $(BENCH) $(CORNER) $(VDD) $(TEMP) $(RES) $(CAP)
 
 # SIM BENCH AT EVERY PROCESS, SUPPLY AND TEMPERATURE EXTREME
 JOBS ?= 4
 .PHONY: corners mc
-corners: netlist
+corners: netlist $(VENV)/ready
+	$(call need,ngspice kit)
 	$(PYTHON) -m powerdetect.corners --netlists $(NETLISTS) --jobs $(JOBS)
 
 # DC TRIP OF EACH MISMATCH SAMPLE
 SEEDS ?= 40
-mc: netlist
+mc: netlist $(VENV)/ready
+	$(call need,$(SIGNOFF) ngspice kit)
 	$(PYTHON) -m powerdetect.montecarlo --process $(CORNER) --vdd $(VDD) --temp $(TEMP) --samples $(SEEDS) \
 	  --signoff $(SIGNOFF)
 
@@ -78,6 +113,7 @@ TRANSFER_TABLES := $(TRANSFER_RUNS:%=build/transfer/%/transfer.txt)
 transfer: $(TRANSFER_TABLES)
 
 build/transfer/%/transfer.txt: benches/transfer.sp benches/fixture.spice spice/pd_detector.spice $(NETLISTS)
+	$(call need,ngspice kit)
 	rm -rf $(@D) && mkdir -p $(@D)
 	set -- $(subst _, ,$*); scripts/corner_header.sh $$1 $$3 $$2 $$4 $$4 >$(@D)/header.spice
 	cat $(NETLISTS) >$(@D)/cells.spice
@@ -90,16 +126,26 @@ build/transfer/%/transfer.txt: benches/transfer.sp benches/fixture.spice spice/p
 
 # DATASHEET PLOTS AND ELECTRICAL TABLE
 VALUES ?= build/signoff/powerdetect/spec/values.csv
-datasheet: transfer
+datasheet: transfer $(VENV)/ready
 	$(PYTHON) scripts/plot_transfer.py doc/transfer.png $(TRANSFER_TABLES)
 	$(PYTHON) scripts/plot_trip.py $(VALUES) --image doc/trip.png
-	$(PYTHON) scripts/datasheet_table.py $(VALUES) doc/datasheet.md --config signoff/powerdetect.toml
+	$(PYTHON) scripts/datasheet_table.py $(VALUES) doc/datasheet.md --config signoff/powerdetect.toml \
+	  --model-row model_agreement --model-row model_flatness
 
-test: netlist layout
+# PYTHON TESTS, SIGN-OFF AND THE TT TRIP ON THE SCHEMATIC
+# The specification holds the tt trip on the schematic as well as on the extracted core. signoff sim
+# runs every point of the trip bench at tt (nine runs) and exits 1 on any miss.
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
+
+test: pytest netlist layout
+	$(call need,$(SIGNOFF) ngspice openvaf netgen klayout kit)
 	@status=0; \
 	  $(SIGNOFF) run signoff/powerdetect_core.toml || status=1; \
 	  $(SIGNOFF) run signoff/powerdetect.toml || status=1; \
+	  echo "Trip bench at tt on the schematic:"; \
+	  $(SIGNOFF) sim signoff/powerdetect.toml trip --corner tt --schematic -j 2 \
+	    --out build/signoff/trip-tt-schematic || status=1; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
@@ -107,10 +153,11 @@ clean:
 
 # CORE LAYOUT
 # The script is quick, so the layout is always redrawn from it.
-MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC ?= $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: layout drc lvs pex layout-png
 layout:
+	$(call need,magic kit)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pd_mult_core.tcl >build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
@@ -118,14 +165,18 @@ layout:
 	@test -s build/layout/pd_mult_core.gds
 
 drc: layout build/netlist/pd_mult_core.spice
+	$(call need,$(SIGNOFF) klayout)
 	$(SIGNOFF) run signoff/powerdetect_core.toml --only drc
 
 lvs: layout build/netlist/pd_mult_core.spice
+	$(call need,$(SIGNOFF) netgen)
 	$(SIGNOFF) run signoff/powerdetect_core.toml --only lvs
 
 pex: layout build/netlist/pd_mult_core.spice
+	$(call need,$(SIGNOFF) netgen)
 	$(SIGNOFF) run signoff/powerdetect_core.toml --only pex
 	$(SIGNOFF) extract signoff/powerdetect_core.toml pd_mult_core
 
 layout-png: layout
+	$(call need,$(LAYOUT_PYTHON))
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/pd_mult_core.gds doc/pd_mult_core.png

@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from powerdetect.datasheet import DatasheetError, insert, main, read_specs, read_values, run_name, summarize, table
+from powerdetect.datasheet import (DatasheetError, insert, main, netlist_labels, read_specs, read_values, run_name,
+                                   summarize, table)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
+RUN = CASES / "run"
 
 
 def by_row(summaries):
@@ -64,7 +66,7 @@ def test_short_line_fails():
 
 
 def test_main_reports_a_bad_file_and_exits_nonzero(capsys):
-    assert main([str(CASES / "garbled.csv"), "--run", "test"]) == 1
+    assert main([str(CASES / "garbled.csv"), "--run", "test", "--config", str(CASES / "specs.toml")]) == 1
     assert "not a number" in capsys.readouterr().err
 
 
@@ -73,10 +75,13 @@ def test_main_reports_a_bad_file_and_exits_nonzero(capsys):
 def test_table_replaces_the_text_between_the_markers(tmp_path):
     document = tmp_path / "document.md"
     shutil.copy(CASES / "document.md", document)
-    assert main([str(CASES / "values.csv"), str(document), "--run", "signoff run test"]) == 0
+    values = RUN / "spec" / "values.csv"
+    assert main([str(values), str(document), "--run", "signoff run test", "--config", str(RUN / "specs.toml"),
+                 "--model-row", "model_agreement"]) == 0
     text = document.read_text()
     assert "old table" not in text
-    assert "from " + str(CASES / "values.csv") + " (signoff run test) -->" in text
+    assert "from " + str(values) + " (signoff run test) -->" in text
+    assert "| power_typical | at most 1.6 | 0.057 | 0.057 | 0.057 | uW | 1 | schematic |" in text
     assert text.index("Text before.") < text.index("| trip_typical |") < text.index("Text after.")
 
 
@@ -99,3 +104,58 @@ def test_points_outside_a_rows_corners_are_left_out():
     assert "trip_typical" not in rows  # held at tt alone, run here at ss_cold
     assert (rows["trip_corners"].least, rows["trip_corners"].greatest) == (53.1, 58.8)
     assert rows["trip_corners"].typical is None
+
+
+# NETLIST COLUMN
+
+def run_labels(folder=RUN, model_rows=("model_agreement",)):
+    values = folder / "spec" / "values.csv"
+    rows = list(dict.fromkeys(value.row for value in read_values(values)))
+    return netlist_labels(values, rows, read_specs(folder / "specs.toml"), model_rows)
+
+
+def test_netlist_comes_from_the_decks():
+    labels = run_labels()
+    assert labels["trip_typical"] == "pd_mult_core extracted"
+    assert labels["trip_corners"] == "pd_mult_core extracted"
+    assert labels["power_typical"] == "schematic"
+    assert labels["model_agreement"] == "model"
+
+
+def test_model_row_without_the_option_reads_its_decks():
+    assert run_labels(model_rows=())["model_agreement"] == "pd_mult_core extracted"
+
+
+def test_decks_that_disagree_are_both_named(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    deck = tmp_path / "run" / "spec" / "trip" / "tt" / "cells.spice"
+    deck.write_text(deck.read_text().replace(", extracted by Magic", ""))
+    assert run_labels(tmp_path / "run")["trip_typical"] == "pd_mult_core extracted, schematic"
+
+
+def test_missing_decks_fail(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    shutil.rmtree(tmp_path / "run" / "spec" / "response")
+    with pytest.raises(DatasheetError, match="no decks of bench response"):
+        run_labels(tmp_path / "run")
+
+
+def test_garbled_deck_fails(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    deck = tmp_path / "run" / "spec" / "trip" / "tt" / "cells.spice"
+    deck.write_text(deck.read_text().replace("* The cells of bench trip", "* cells"))
+    with pytest.raises(DatasheetError, match="signoff's cells of bench trip"):
+        run_labels(tmp_path / "run")
+
+
+def test_unknown_model_row_fails():
+    with pytest.raises(DatasheetError, match="model row model_flatness has no values"):
+        run_labels(model_rows=("model_flatness",))
+
+
+def test_row_missing_from_the_configuration_fails(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    config = tmp_path / "run" / "specs.toml"
+    config.write_text(config.read_text().replace('name = "power_typical"', 'name = "power_other"'))
+    with pytest.raises(DatasheetError, match="row power_typical is not in the configuration"):
+        run_labels(tmp_path / "run")
