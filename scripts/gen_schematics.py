@@ -14,6 +14,7 @@ PINS = {
     "diode": {"d1": (0, -30), "d0": (0, 30)},
     "devices/diode": {"p": (0, -30), "m": (0, 30)},
     "res_xhigh_po": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
+    "pd_res_xhigh_po": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
     "cap_mim_m3_1": {"c0": (0, -30), "c1": (0, 30)},
     "capa": {"p": (0, -30), "m": (0, 30)},
 }
@@ -103,6 +104,40 @@ WELLS = [
 ]
 WELL_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("GNA", "inout"), ("GNB", "inout"),
               ("GPA", "inout"), ("GPB", "inout")]
+
+# POLY RESISTOR
+# ngspice drops the temperature coefficient of res_xhigh_po: the kit's card puts the body in a
+# behavioural resistor, which ignores its .model. pd_res_xhigh_po is the kit's card with the body's
+# own tc1, tc2 and tnom written into the expression, and noisy=1 so that the body has thermal noise
+# in .noise. Mismatch, corner and voltage terms are the kit's. The card is defined in pd_averager
+# alone, because signoff lifts it to the top level, where a second copy breaks ngspice's parameters.
+# The bias resistor RF keeps the kit's card, as its drop only moves the IREF pin.
+LOCAL_SYMBOLS = ("pd_res_xhigh_po",)
+RESISTOR_MODEL = """.subckt pd_res_xhigh_po r0 r1 sub mult=1 w=1 l=1
+.param leff={l-0.0592} weff={w-0.056+2*sw_polycd}
++ bp2=-0.1228 bq2=1.304 bp22=-0.2874 bp23=0.5252
++ sub1=1.2 sub2=41.26e-3 sub3=8.697e-3 sub4=24 sub5=39.86
++ rhead0={188.2/(weff-0.0672*max(0.69-w,0)+1.41)}
++ rbody0={sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}
++ efac={1/leff*(1+bp22/w+bp23*min(0.2,leff-0.5)*log(leff/w))}
++ rhead={rhead0*sw_poly_head_res*(1+sw_mm_sky130_fd_pr__res_generic_po_head*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*mult))}
++ rbody={rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult))}
++ tc1body={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2body=2.7e-6 tnombody=25
+rend1 r0 t1 pd_reshead r={rhead}
+rend2 t2 r1 pd_reshead r={rhead}
+xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l+2.08} m=0.5
+xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l+2.08} m=0.5
+rbody t1 t2 r={rbody*(1+tc1body*(temper-tnombody)+tc2body*(temper-tnombody)**2)
++ *(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*efac)**2))
++ *(sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5)))/(sub1+sub2*tanh(sub3*sub5))} noisy=1
+.model pd_reshead r tc1=-4.3e-4 tc2=-1.3e-5 tnom=25
+.ends pd_res_xhigh_po"""
+
+
+def poly_resistor(name, length, plus, minus, reason):
+    return (name, "pd_res_xhigh_po", f"W=0.35 L={length} spiceprefix=X mult=1",
+            {"P": plus, "M": minus, "B": "VSS"}, reason)
+
 
 # BIAS
 BIAS = [
@@ -235,9 +270,8 @@ SEGMENTS = 10
 
 def averager_section(side):
     nets = [f"IN{side}"] + [f"R{side}{i}" for i in range(1, SEGMENTS)] + [f"AVG{side}"]
-    devices = [(f"R{side}{i}", "res_xhigh_po", "W=0.35 L=200 model=res_xhigh_po spiceprefix=X mult=1",
-                {"P": nets[i], "M": nets[i + 1], "B": "VSS"},
-                "1.5 Mohm segment of 15 Mohm" if i == 0 else "") for i in range(SEGMENTS)]
+    devices = [poly_resistor(f"R{side}{i}", 200, nets[i], nets[i + 1], "1.5 Mohm segment of 15 Mohm" if i == 0 else "")
+               for i in range(SEGMENTS)]
     devices += [(f"C{side}{i}", "cap_mim_m3_1", "model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X",
                  {"c0": f"AVG{side}", "c1": "VSS"}, "four of 5 pF give 20 pF, tau 0.3 ms" if i == 0 else "")
                 for i in range(4)]
@@ -253,7 +287,7 @@ CELLS = {
     "pd_mult_wells": (WELL_PORTS, WELLS, [], 5, PWELL_MODEL),
     "pd_bias": (BIAS_PORTS, BIAS, BIAS_WIRES, 5),
     "pd_testmux": (TESTMUX_PORTS, TESTMUX, TESTMUX_WIRES, 6, PWELL_MODEL),
-    "pd_averager": (AVERAGER_PORTS, AVERAGER, AVERAGER_WIRES, 14),
+    "pd_averager": (AVERAGER_PORTS, AVERAGER, AVERAGER_WIRES, 14, RESISTOR_MODEL),
     "pd_comparator": (COMPARATOR_PORTS, COMPARATOR, COMPARATOR_WIRES, 10),
 }
 
@@ -277,7 +311,7 @@ def schematic(ports, devices, wires, columns, code=""):
     index = 0
     for number, (name, symbol_name, parameters, nets, reason) in enumerate(devices):
         x, y = 200 * (number % columns), 400 * (number // columns)
-        path = symbol_name if "/" in symbol_name else f"sky130_fd_pr/{symbol_name}"
+        path = symbol_name if "/" in symbol_name or symbol_name in LOCAL_SYMBOLS else f"sky130_fd_pr/{symbol_name}"
         text.append(f"C {{{path}.sym}} {x} {y} 0 0 {{name={name} {parameters}}}\n")
         for pin, (dx, dy) in PINS[symbol_name].items():
             index += 1

@@ -17,9 +17,11 @@ under Results, with the core extracted). doc/datasheet.md is its datasheet.
 
 The multiplier follows E. Özer, "A DTMOS based Four-Quadrant Analog Multiplier" (Electrica,
 2020), section Introduction, Figures 2 and 3 and equations (4) to (13): the class-AB
-voltage-mode half circuit of Boonchu and Surakamponorn, two halves subtracted. Each of its
-14 devices is an lvt DTMOS with its body on its own gate, the NMOS in isolated p-wells. Half A
-takes (INP, Y) and half B (INN, Y), so OUTB - OUTA = K X Y, and in normal mode Y follows INP.
+voltage-mode half circuit of Boonchu and Surakamponorn, two halves subtracted. The 14 devices
+of the two halves (M1 to M7 of each, M3 drawn as two in series) are lvt DTMOS with the body on
+the gate, the NMOS in isolated p-wells. The 16 devices of the current-source stacks MP and MN are
+plain lvt transistors with their bodies on the rails. Half A takes (INP, Y) and half B (INN, Y),
+so OUTB - OUTA = K X Y, and in normal mode Y follows INP.
 
 ## Results
 
@@ -41,6 +43,10 @@ at 0.54 and 0.66 V and 0 and 70 C where the row says so.
 | Tester K against the DC slope, tt | at most 10 % | 0.89 % | met |
 | Model trip against transistors, five corners (model) | at most 1 dB | 0.29 to 0.42 dB | met |
 | Model trip from 1 to 20 kHz, five corners (model, stretch) | at most 1.5 dB | 0.66 to 1.43 dB | met |
+
+The tester's K is measured at X = Y = 40 mV, where the ln cosh law already compresses the
+multiplier, so it is about 0.84 of the small-signal K (6.76 /V against the model fit's 8.06 /V at
+tt). The tester_gain row compares it with the DC slope at the same X and Y.
 
 Our own rows hold FLAG to one rising edge on the amplitude ramp; the hysteresis to 0.5 to 3 mV
 at every corner and extreme (1.17 to 2.14 mV), on every mismatch sample (1.62 to 1.92 mV) and
@@ -93,9 +99,11 @@ make test
 
 `make sim` runs the whole detector on transistors with a 5 kHz input through the front end's
 50 kohm source impedance and writes build/plots/flag_CORNER_VDD_TEMP.png. `make test` draws the
-core, runs the Python tests, then `signoff run signoff/powerdetect_core.toml` (the drawn core
-alone) and `signoff run signoff/powerdetect.toml` (the whole detector with the extracted core),
-and prints signoff/pending. Other targets:
+core, runs the Python tests (`make pytest`), then `signoff run signoff/powerdetect_core.toml`
+(the drawn core alone), `signoff run signoff/powerdetect.toml` (the whole detector with the
+extracted core) and the trip bench at tt on the schematic (`signoff sim signoff/powerdetect.toml
+trip --corner tt --schematic`, nine points, about a minute on two cores). It prints
+signoff/pending and fails if any of the three fails. Other targets:
 
 | Target | What it does |
 |---|---|
@@ -112,22 +120,41 @@ and prints signoff/pending. Other targets:
 | `make model CORNER=tt VDD=0.60 TEMP=27` | fits the Verilog-A model at one corner on the schematic, prints its parameters and its trip beside the transistors' |
 | `make threshold` | doc/threshold.png: trip against THR - VCM on the model, with three transistor points, core extracted |
 | `make datasheet VALUES=build/signoff/powerdetect/spec/values.csv` | the datasheet's plots and its electrical table from a sign-off run's values |
+| `make pytest` | the Python tests alone |
+| `make venv` | the Python environment alone |
 
-The project needs ngspice, xschem, Magic, KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with
-numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`. signoff judges every row
-of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice, xschem, Magic, netgen, KLayout, OpenVAF, the SKY130 PDK (sky130A
+under $PDK_ROOT), Python 3 with its venv module, and the sign-off command `signoff`. A target
+whose tool or PDK is missing stops with a message that names it. The Python packages (numpy,
+scipy, matplotlib and pytest, pinned in requirements.txt) are installed from PyPI into
+build/venv on the first Python target, and again only when requirements.txt changes. Every
+recipe runs with build/venv/bin first on PATH, so the sign-off command benches (`python3 -m
+powerdetect.tester` and `python3 -m powerdetect.model`) find the same packages. To run signoff
+by hand, put the environment on PATH first:
+
+```
+make venv
+. build/venv/bin/activate
+signoff sim signoff/powerdetect.toml model --corner tt -j 2
+```
+
+signoff judges every row of the specification, and only a run whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols. The schematics are typed out by scripts/gen_schematics.py |
+| xschem/pd_res_xhigh_po.sym | symbol of pd_res_xhigh_po, the poly resistor card with its temperature coefficient (see the datasheet, Deviations from the PDK) |
 | layout/pd_mult_core.tcl | the core's layout, a Magic script |
 | spice/pd_detector.spice | top level |
 | benches/ | detector testbenches, benches/blocks/ for the leaves |
 | model/powerdetect.va | the Verilog-A behavioural model |
-| powerdetect/ | production tester, model fit, corner and mismatch tables (Python) |
+| powerdetect/ | production tester, model fit, corner and mismatch tables, datasheet table (Python) |
+| scripts/ | netlisting, corner headers, block runs, schematic generator, plots |
+| requirements.txt | the Python packages of build/venv |
 | signoff/ | sign-off configurations (powerdetect.toml, powerdetect_core.toml), the locked limits and the pending list |
 | tests/ | tests of the Python, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design notes, design review, corner and mismatch runs, plots |
+| .ci/run | CI: system packages, then `make test` with an empty HOME |
