@@ -10,6 +10,8 @@ KIT ?= sky130A
 # PYTHON ENVIRONMENT
 # Every Python step, the sign-off command benches too, runs in build/venv. It is built from
 # requirements.txt on first use and again only when that file changes.
+.DEFAULT_GOAL := netlist
+HOST_PYTHON := $(shell command -v python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -17,7 +19,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 $(VENV)/ready: requirements.txt
 	$(call need,python3)
 	rm -rf $(VENV)
-	python3 -m venv $(VENV) || { echo "venv: python3 -m venv failed, install python3-venv"; exit 1; }
+	$(HOST_PYTHON) -m venv $(VENV) || { echo "venv: python3 -m venv failed, install python3-venv"; exit 1; }
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -47,6 +49,8 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/xschem_netlist.sh
 	$(call need,xschem kit)
 	scripts/xschem_netlist.sh $*
+
+build/netlist/pd_averager.spice: xschem/pd_res_xhigh_po.sym
 
 # regenerates the committed schematics of the regular cells
 schematics: $(VENV)/ready
@@ -154,7 +158,7 @@ clean:
 # CORE LAYOUT
 # The script is quick, so the layout is always redrawn from it.
 MAGICRC ?= $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(HOST_PYTHON))
 .PHONY: layout drc lvs pex layout-png
 layout:
 	$(call need,magic kit)

@@ -201,7 +201,8 @@ Averager
   not affected.
 - ``.noise`` gives 0.17 uV total at AVGA, so the resistor body is silent there. By hand the
   thermal noise of 15 Mohm on 20 pF is kT/C, about 14 uV rms per side at 27 C. That is a
-  hundred times below the hysteresis, so FLAG cannot toggle on it.
+  hundred times below the hysteresis, so FLAG cannot toggle on it. The local resistor card of
+  Averager temperature coefficient below now gives 14.2 uV in the same run.
 - The operating point of every segment is sane (AVGA within 0.1 uV of INA), because each of the
   ten 1.5 Mohm segments holds almost no voltage.
 
@@ -377,6 +378,40 @@ Averager false solution
   AVGB - AVGA leaves +-0.1 V, so a run that reaches the false solution gives no figures instead
   of wrong ones.
 
+Averager temperature coefficient
+--------------------------------
+
+- The averager's time constant was 0.2972 ms at 0, 27 and 70 C with typical passives at tt
+  (``make block BENCH=averager CORNER=tt VDD=0.60 TEMP=0``, 27 and 70), and its .noise run gave
+  0.167 to 0.183 uV at AVGA. The PDK's res_xhigh_po card puts the body in a behavioural resistor
+  (``r = {...v(t1,t2)...}``), which ngspice turns into a source that ignores the body's .model, so
+  both the temperature coefficient (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom = 25) and the
+  thermal noise were lost.
+- Fix: pd_res_xhigh_po, a copy of the PDK's card in the code block of pd_averager, multiplies the
+  body by 1 + tc1 (T - 25) + tc2 (T - 25)² through ngspice's ``temper``. The mismatch, corner and
+  voltage terms, the heads and the substrate capacitance are the PDK's. The body's thermal noise
+  is the noise current of a 1 ohm resistor, scaled by a current-controlled source to the body's
+  resistance at its temperature. The same runs then give 0.3161, 0.2957 and 0.2658 ms (+6.9 % and -10.1 % against 27 C) and 13.56,
+  14.21 and 15.21 uV, the kT/C of 20 pF. AVGA stays within 1e-4 uV of INA at the operating point.
+  At ss 0.54 V 0 C with res and cap high tau is 0.408 ms (0.383 ms before), at ff 0.66 V 70 C with
+  res and cap low 0.202 ms (0.224 ms before).
+- ngspice's own noisy=1 on the body gives the same noise, but it adds a second source that
+  evaluates the body's expression again. One trip run at tt on the schematic took 27.2 s with it,
+  against 14.7 s with the PDK's card and 16.5 s with the scaled 1 ohm resistor (ngspice alone on
+  the deck that signoff wrote for ``signoff sim signoff/powerdetect.toml trip --corner tt
+  --schematic``), so we kept the cheaper noise source.
+- The first copy also went into pd_bias. signoff lifts a subcircuit defined inside a cell to the
+  top level, so the deck held two copies, ngspice ignored the second ("redefinition of .subckt
+  pd_res_xhigh_po") and then failed on its parameters ("Mismatch: 20 formal but 3 actual
+  params"), which voided all nine trip runs (``signoff sim signoff/powerdetect.toml trip --corner
+  ff_hot -j 2``). The card now lives in pd_averager alone. RF in pd_bias keeps the PDK's card,
+  because its 30 mV drop only moves the IREF pin (VBP 0.3016 V, IREF 0.2714 V at tt, ``make block
+  BENCH=bias``).
+- The trip at ff_hot with the extracted core hardly moves, because the trip reads the mean of the
+  averaged square and not its time constant: 60.77 mV before and 60.74 mV after at 0.66 V 70 C,
+  51.85 and 51.86 mV at 0.54 V 0 C (same command). trip_typical prints as missed there, since
+  signoff sim moves that tt row onto the corner it is asked for.
+
 Production tester
 -----------------
 
@@ -463,3 +498,43 @@ Squarer speed
   VBP. The same deck with a 2 us step limit, or with gear integration, completes and trips at
   39.76 mV, so the stop is ngspice's trapezoidal step control, not the circuit. No point of the
   sign-off run stopped, so the benches keep their 4 us step and the default method.
+
+Python environment on a fresh clone
+-----------------------------------
+
+- In a fresh clone ``make sim CORNER=tt VDD=0.60 TEMP=27`` ran ngspice and then stopped in
+  scripts/plot_flag.py with "No module named 'matplotlib'", and the Python tests of ``make test``
+  needed pytest, numpy and scipy the same way. Only .ci/run built a Python environment.
+- Fix: the Makefile builds build/venv from requirements.txt on the first Python target and again
+  only when that file changes, and runs every recipe with build/venv/bin first on PATH, so the
+  sign-off command benches (``python3 -m powerdetect.tester`` and ``python3 -m powerdetect.model``)
+  find the same packages. Each target checks its chip tools and the PDK first and names what is
+  missing (``sim: needs ngspice, which is not on PATH``, ``block: needs the sky130A PDK, not found
+  in /tmp/nokit``).
+- In a fresh clone with an empty HOME, ``make sim CORNER=tt VDD=0.60 TEMP=27`` took 26 s, 14 s of
+  it for the environment, and wrote the FLAG plot. ``make netlist layout`` and ``make pytest``
+  (239 passed) ran after it.
+
+Netlist column of the datasheet
+-------------------------------
+
+- The electrical table read "schematic" in all 26 rows, the model rows and the rows with the
+  extracted core included, because it copied signoff's label from values.csv.
+- Fix: powerdetect/datasheet.py reads each row's bench decks beside the values.csv (the
+  cells.spice of every run folder) and names the cells extracted by Magic there. The rows given
+  with --model-row read "model". ``signoff sim signoff/powerdetect.toml model --corner tt -j 2``
+  labels model_agreement and model_flatness "model" and model_hysteresis "pd_mult_core
+  extracted", and the trip bench run with --schematic reads "schematic".
+
+Schematic trip in CI
+--------------------
+
+- The specification holds the tt trip on the schematic and on the extracted core, but only the
+  extracted run gated CI.
+- Fix: ``make test`` ends with ``signoff sim signoff/powerdetect.toml trip --corner tt --schematic
+  -j 2``, whose failure fails the target after the other steps have printed. It runs the nine
+  points of the trip bench at tt, which took 72 s on two cores with the PDK's resistor card and
+  149 s on one core with pd_res_xhigh_po. With pd_res_xhigh_po the tt trip on the schematic is
+  52.86 mV, the supply and temperature extremes at tt give 50.98 to 57.35 mV, and the VCM and TY
+  points 52.80 to 52.92 mV, all rows met.
+

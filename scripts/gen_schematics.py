@@ -106,12 +106,13 @@ WELL_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("GNA", "inout"), ("GNB", "ino
               ("GPA", "inout"), ("GPB", "inout")]
 
 # POLY RESISTOR
-# ngspice drops the temperature coefficient of res_xhigh_po: the kit's card puts the body in a
-# behavioural resistor, which ignores its .model. pd_res_xhigh_po is the kit's card with the body's
-# own tc1, tc2 and tnom written into the expression, and noisy=1 so that the body has thermal noise
-# in .noise. Mismatch, corner and voltage terms are the kit's. The card is defined in pd_averager
-# alone, because signoff lifts it to the top level, where a second copy breaks ngspice's parameters.
-# The bias resistor RF keeps the kit's card, as its drop only moves the IREF pin.
+# The kit's res_xhigh_po puts its body in a behavioural resistor, and ngspice ignores that
+# resistor's .model, so the body loses its temperature coefficient and its noise. pd_res_xhigh_po
+# is the kit's card with the body's own tc1, tc2 and tnom written into its expression, and with the
+# noise current of the 1 ohm rn scaled by fn to the body. ngspice's noisy=1 would double the time
+# of every transient run. The card lives in pd_averager alone, because signoff lifts it to the top
+# level, where a second copy breaks ngspice's parameters. RF in pd_bias keeps the kit's card, as
+# its drop only moves the IREF pin.
 LOCAL_SYMBOLS = ("pd_res_xhigh_po",)
 RESISTOR_MODEL = """.subckt pd_res_xhigh_po r0 r1 sub mult=1 w=1 l=1
 .param leff={l-0.0592} weff={w-0.056+2*sw_polycd}
@@ -123,13 +124,17 @@ RESISTOR_MODEL = """.subckt pd_res_xhigh_po r0 r1 sub mult=1 w=1 l=1
 + rhead={rhead0*sw_poly_head_res*(1+sw_mm_sky130_fd_pr__res_generic_po_head*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*mult))}
 + rbody={rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult))}
 + tc1body={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2body=2.7e-6 tnombody=25
++ rnoise={rbody*(1+tc1body*(temper-tnombody)+tc2body*(temper-tnombody)**2)}
 rend1 r0 t1 pd_reshead r={rhead}
 rend2 t2 r1 pd_reshead r={rhead}
 xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l+2.08} m=0.5
 xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l+2.08} m=0.5
 rbody t1 t2 r={rbody*(1+tc1body*(temper-tnombody)+tc2body*(temper-tnombody)**2)
 + *(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*efac)**2))
-+ *(sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5)))/(sub1+sub2*tanh(sub3*sub5))} noisy=1
++ *(sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5)))/(sub1+sub2*tanh(sub3*sub5))}
+rn nn 0 1
+vn nn 0 0
+fn t1 t2 vn {1/sqrt(rnoise)}
 .model pd_reshead r tc1=-4.3e-4 tc2=-1.3e-5 tnom=25
 .ends pd_res_xhigh_po"""
 

@@ -102,7 +102,7 @@ make test
 core, runs the Python tests (`make pytest`), then `signoff run signoff/powerdetect_core.toml`
 (the drawn core alone), `signoff run signoff/powerdetect.toml` (the whole detector with the
 extracted core) and the trip bench at tt on the schematic (`signoff sim signoff/powerdetect.toml
-trip --corner tt --schematic`, nine points, about a minute on two cores). It prints
+trip --corner tt --schematic`, nine points, one to two minutes on two cores). It prints
 signoff/pending and fails if any of the three fails. Other targets:
 
 | Target | What it does |
