@@ -139,16 +139,18 @@ datasheet: transfer $(VENV)/ready
 # PYTHON TESTS, SIGN-OFF AND THE TT TRIP ON THE SCHEMATIC
 # The specification holds the tt trip on the schematic as well as on the extracted core. signoff sim
 # runs every point of the trip bench at tt (nine runs) and exits 1 on any miss.
+# SIGNOFF_JOBS limits the cores of each signoff command; the sign-off runs default to signoff's own choice.
+SIGNOFF_JOBS ?=
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 test: pytest netlist layout
 	$(call need,$(SIGNOFF) ngspice openvaf netgen klayout kit)
 	@status=0; \
-	  $(SIGNOFF) run signoff/powerdetect_core.toml || status=1; \
-	  $(SIGNOFF) run signoff/powerdetect.toml || status=1; \
+	  $(SIGNOFF) run signoff/powerdetect_core.toml $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) || status=1; \
+	  $(SIGNOFF) run signoff/powerdetect.toml $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) || status=1; \
 	  echo "Trip bench at tt on the schematic:"; \
-	  $(SIGNOFF) sim signoff/powerdetect.toml trip --corner tt --schematic -j 2 \
+	  $(SIGNOFF) sim signoff/powerdetect.toml trip --corner tt --schematic -j $(or $(SIGNOFF_JOBS),2) \
 	    --out build/signoff/trip-tt-schematic || status=1; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
