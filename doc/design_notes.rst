@@ -391,8 +391,9 @@ Averager temperature coefficient
   body by 1 + tc1 (T - 25) + tc2 (T - 25)² through ngspice's ``temper``. The mismatch, corner and
   voltage terms, the heads and the substrate capacitance are the PDK's. The body's thermal noise
   is the noise current of a 1 ohm resistor, scaled by a current-controlled source to the body's
-  resistance at its temperature. The same runs then give 0.3161, 0.2957 and 0.2658 ms (+6.9 % and -10.1 % against 27 C) and 13.56,
-  14.21 and 15.21 uV, the kT/C of 20 pF. AVGA stays within 1e-4 uV of INA at the operating point.
+  resistance at its temperature. The same runs then give 0.3161, 0.2957 and 0.2658 ms (+6.9 %
+  and -10.1 % against 27 C) and 13.55, 14.21 and 15.20 uV, the kT/C of 20 pF. AVGA stays within
+  1e-4 uV of INA at the operating point.
   At ss 0.54 V 0 C with res and cap high tau is 0.408 ms (0.383 ms before), at ff 0.66 V 70 C with
   res and cap low 0.202 ms (0.224 ms before).
 - ngspice's own noisy=1 on the body gives the same noise, but it adds a second source that
@@ -513,7 +514,10 @@ Python environment on a fresh clone
   in /tmp/nokit``).
 - In a fresh clone with an empty HOME, ``make sim CORNER=tt VDD=0.60 TEMP=27`` took 26 s, 14 s of
   it for the environment, and wrote the FLAG plot. ``make netlist layout`` and ``make pytest``
-  (239 passed) ran after it.
+  (239 passed) ran after it. In another fresh clone ``make test SIGNOFF_JOBS=2`` built the
+  environment, passed the tests and ended ``signoff run signoff/powerdetect_core.toml`` in SIGNOFF
+  PASS. We stopped it there, so the whole sign-off run and the schematic trip have not yet run
+  through ``make test``.
 
 Netlist column of the datasheet
 -------------------------------

@@ -237,7 +237,8 @@ same way. With X = Y = 40 mV, 4 X Y = 6.4e-3 V², so one 0.25 mV step in one tri
 finds K = 6.758 /V at tt against a DC slope of 6.819 /V at the same X and Y, 0.89 % apart (limit
 10 %). Note that this K is the gain compressed at X = Y = 40 mV, where the ln cosh law already
 bends the output. It is about 0.84 of the small-signal K, which the model fit puts at 8.06 /V at
-tt (parameter k above), so a tester limit on K must be set from the compressed value. `make tester` runs the procedure on the transistors and writes its table in build/tester/.
+tt (parameter k above), so a tester limit on K must be set from the compressed value.
+`make tester` runs the procedure on the transistors and writes its table in build/tester/.
 
 ## What is not covered
 
@@ -290,17 +291,20 @@ thermal noise. The copy writes the card's own coefficients into the body's expre
 2000 ohm/sq) and tc2 = 2.7e-6. It adds the body's thermal noise as the noise current of a 1 ohm
 resistor scaled by a current-controlled source to the body's resistance at its temperature. This
 adds nothing at DC or in transient. The heads, the mismatch, corner and voltage terms and the
-substrate capacitance are the PDK's. The bias resistor RF keeps the PDK's card,
-because its drop only moves the IREF pin.
+substrate capacitance are the PDK's. The bias resistor RF keeps the PDK's card, because its
+drop only moves the IREF pin.
 
 `make block BENCH=averager CORNER=tt VDD=0.60 TEMP=T` with typical passives:
 
 | Temperature | tau, PDK card (ms) | tau, pd_res_xhigh_po (ms) | Noise at AVGA, PDK card (uV) | Noise at AVGA, pd_res_xhigh_po (uV) |
 |---|---|---|---|---|
-| 0 C | 0.2972 | 0.3161 | 0.167 | 13.56 |
+| 0 C | 0.2972 | 0.3161 | 0.167 | 13.55 |
 | 27 C | 0.2972 | 0.2957 | 0.175 | 14.21 |
-| 70 C | 0.2972 | 0.2658 | 0.183 | 15.21 |
+| 70 C | 0.2972 | 0.2658 | 0.183 | 15.20 |
 
 The time constant now falls by 16 % from 0 to 70 C, as the card's coefficients give, and the
-noise is the kT/C of 20 pF at each temperature. The operating point stays sane (AVGA within 1e-4 uV
-of INA at all three temperatures).
+noise is the kT/C of 20 pF at each temperature. The operating point stays sane (AVGA within
+1e-4 uV of INA at all three temperatures). The trip hardly moves, because it follows the mean of
+the averaged square and not its time constant. The trip bench at ff_hot with the extracted core
+(`signoff sim signoff/powerdetect.toml trip --corner ff_hot`) gives 51.19 to 60.95 mV over its
+nine points with pd_res_xhigh_po and 51.19 to 60.97 mV with the PDK's card.
