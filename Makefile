@@ -53,8 +53,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/xschem_netlist.sh
 build/netlist/pd_averager.spice: xschem/pd_res_xhigh_po.sym
 
 # regenerates the committed schematics of the regular cells
-schematics: $(VENV)/ready
-	$(PYTHON) scripts/gen_schematics.py
+# The generator needs only the standard library, so it runs without build/venv: signoff's fault
+# builds call this target in a copy of the project that may hold no environment.
+schematics:
+	$(call need,python3)
+	python3 scripts/gen_schematics.py
 
 # WHOLE DETECTOR, 5 KHZ INPUT
 sim: netlist $(VENV)/ready
