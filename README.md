@@ -103,7 +103,8 @@ core, runs the Python tests (`make pytest`), then `signoff run signoff/powerdete
 (the drawn core alone), `signoff run signoff/powerdetect.toml` (the whole detector with the
 extracted core) and the trip bench at tt on the schematic (`signoff sim signoff/powerdetect.toml
 trip --corner tt --schematic`, nine points, one to two minutes on two cores). It prints
-signoff/pending and fails if any of the three fails. Other targets:
+signoff/pending and fails if any of the three fails. `make test SIGNOFF_JOBS=2` holds each
+signoff command to two cores. Other targets:
 
 | Target | What it does |
 |---|---|
