@@ -412,6 +412,10 @@ Averager temperature coefficient
   averaged square and not its time constant: 60.77 mV before and 60.74 mV after at 0.66 V 70 C,
   51.85 and 51.86 mV at 0.54 V 0 C (same command). trip_typical prints as missed there, since
   signoff sim moves that tt row onto the corner it is asked for.
+- FLAG's rise, the row that the slower cold averager could reach first, still meets its 2 ms at
+  ss_cold: 0.69 to 0.85 ms over the supply and temperature extremes, with every other row of the
+  response bench met (``signoff sim signoff/powerdetect.toml response --corner ss_cold -j 2``,
+  extracted core).
 
 Production tester
 -----------------
