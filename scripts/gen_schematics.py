@@ -35,30 +35,29 @@ def series(names, model, width, length, fingers, top, gate, bottom, body, reason
 # nets with {h} take the half's suffix, {v1} the half's own input
 HALVES = {"A": "XP", "B": "XN"}
 HALF = [
-    *series(["MPD{h}", "MPC{h}", "MPB{h}", "MPA{h}"], "pfet_01v8_lvt", 16, 2, 4, "GN{h}", "VBP", "VDD", "VDD",
-            {0: "10 nA pair current; the area keeps the halves' currents within 4 % sigma",
-             3: "four in series of four unit fingers: the W/L of the pd_bias unit, 16 times its area"}),
+    *series([f"MP{letter}{{h}}" for letter in "FEDCBA"], "pfet_01v8_lvt", 12, 2, 3, "GN{h}", "VBP", "VDD", "VDD",
+            {0: "5 nA pair current: halves the output current at fs 70 C, where the pfet pair sits at zero bias",
+             5: "six in series of three unit fingers: half the W/L of the pd_bias unit, 18 times its area"}),
     fet("M1{h}", "nfet_01v8_lvt", 200, 1, 10, "GN{h}", "GN{h}", "{v1}", "GN{h}",
-        "W/L 200 keeps V_GS near 0.16 V at ss 0 C so MP keeps 2U_T"),
+        "W/L 200 keeps V_GS near 0.15 V at ss 0 C so MP keeps 2U_T at X/2 = 25 mV"),
     fet("M2{h}", "nfet_01v8_lvt", 200, 1, 10, "GN{h}", "GN{h}", "Y", "GN{h}",
         "same as M1"),
     fet("M4{h}", "pfet_01v8_lvt", 75, 1, 6, "GP{h}", "GP{h}", "{v1}", "GP{h}",
-        "W/L 75 at half of M1's current: a quarter of the zero-bias current of W/L 300, "
-        "which loads the source at fs 70 C"),
+        "W/L 75 at 0.6 nA: V_SG leaves GP 2U_T at sf 0 C, and the zero-bias current "
+        "that loads the source at fs 70 C is a quarter of W/L 300's"),
     fet("M5{h}", "pfet_01v8_lvt", 75, 1, 6, "GP{h}", "GP{h}", "Y", "GP{h}",
         "same as M4"),
-    *series(["MNA{h}", "MNB{h}", "MNC{h}", "MND{h}"],
-            "nfet_01v8_lvt", 4, 4, 2, "GP{h}", "VBN", "VSS", "VSS",
-            {0: "four in series of two unit fingers: the pd_bias unit at half its W/L",
-             3: "5 nA pair current: halves the resistance at GP, the squarer's slowest node"}),
-    fet("M3A{h}", "nfet_01v8_lvt", 60, 3, 3, "OUT{h}", "GN{h}", "K{h}", "GN{h}",
-        "two in series: W/L 10, 20 times weaker than M1, lowers S{h}"),
-    fet("M3B{h}", "nfet_01v8_lvt", 60, 3, 3, "K{h}", "GN{h}", "S{h}", "GN{h}",
-        "lower half of M3, 360 um2 in all for matching"),
-    fet("M6{h}", "pfet_01v8_lvt", 750, 0.5, 60, "VSS", "GP{h}", "S{h}", "GP{h}",
-        "W/L 20 times M4's, lowers S{h} so M3 keeps its V_DS; L 0.5 keeps the n-well on GP small"),
-    fet("M7{h}", "nfet_01v8_lvt", 80, 4, 4, "VDD", "VDD", "OUT{h}", "VDD",
-        "log diode: W/L 20 keeps V_GS at 4U_T at ff 70 C"),
+    *series([f"MN{letter}{{h}}" for letter in "ABCDEFGH"], "nfet_01v8_lvt", 2, 4, 1, "GP{h}", "VBN", "VSS", "VSS",
+            {0: "eight pd_bias unit fingers in series: 1.25 nA, so GP keeps 2U_T at sf 0.54 V 0 C with X/2 = 25 mV",
+             7: "same area as four of two fingers"}),
+    *series(["M3A{h}", "M3B{h}", "M3C{h}", "M3D{h}"], "nfet_01v8_lvt", 80, 1, 4, "OUT{h}", "GN{h}", "S{h}", "GN{h}",
+            {0: "four of M1's 20/1 finger per device, four in series: W/L 20, ten times weaker than M1",
+             3: "320 um2 in all for matching"},
+            ["KA{h}", "KB{h}", "KC{h}"]),
+    fet("M6{h}", "pfet_01v8_lvt", 750, 1, 60, "VSS", "GP{h}", "S{h}", "GP{h}",
+        "60 of M4's 12.5/1 finger: ten times M4, lowers S{h} so M3 keeps its V_DS"),
+    fet("M7{h}", "nfet_01v8_lvt", 40, 4, 2, "VDD", "VDD", "OUT{h}", "VDD",
+        "log diode: W/L 10 keeps V_GS above 4U_T at ff 0.66 V 70 C"),
 ]
 CORE = [tuple(field.format(h=h, v1=v1) if isinstance(field, str) else
               {pin: net.format(h=h, v1=v1) for pin, net in field.items()} for field in device)

@@ -3,13 +3,14 @@ pd_mult_core DC gain and headroom
 .include cells.spice
 
 * One core per quadrant of X = Y = +-20 mV, one at zero input for the headroom, and normal-mode
-* cores for the loss against the front end's source.
+* cores for the loss against the front end's source, and two at the trip's X = +-50 mV.
 .param vcm={vdd / 2}
 .param x=20m
 .param y=20m
 Vvdd vdd 0 {vdd}
+Vbias bias_vdd 0 {vdd}
 Iref iref 0 10n
-XBIAS vdd 0 iref vbp vbn pd_bias
+XBIAS bias_vdd 0 iref vbp vbn pd_bias
 
 XPP vdd 0 xp_p xn_p y_p oa_pp ob_pp gna_pp gnb_pp gpa_pp gpb_pp vbp vbn pd_mult_core
 XPM vdd 0 xp_p xn_p y_m oa_pm ob_pm gna_pm gnb_pm gpa_pm gpb_pm vbp vbn pd_mult_core
@@ -48,6 +49,19 @@ Rinn_p xn_p inn_p 50k
 Rinp_m xp_m inp_m 50k
 Rinn_m xn_m inn_m 50k
 
+* NORMAL MODE AT THE TRIP, X = +-50 MV THROUGH 50 KOHM
+Vtp tp 0 {vcm + 0.025}
+Vtm tm 0 {vcm - 0.025}
+XHP vdd 0 hp_p hn_p hp_p oa_hp ob_hp gna_hp gnb_hp gpa_hp gpb_hp vbp vbn pd_mult_core
+XHM vdd 0 hp_m hn_m hp_m oa_hm ob_hm gna_hm gnb_hm gpa_hm gpb_hm vbp vbn pd_mult_core
+XWHP vdd 0 gna_hp gnb_hp gpa_hp gpb_hp pd_mult_wells
+XWHM vdd 0 gna_hm gnb_hm gpa_hm gpb_hm pd_mult_wells
+Rhp_p tp hp_p 50k
+Rhn_p tm hn_p 50k
+Rhp_m tm hp_m 50k
+Rhn_m tp hn_m 50k
+Btk kelvin 0 V = temper + 273.15
+
 .control
 set num_threads=1
 op
@@ -83,7 +97,32 @@ echo "m3_vds_mv = $&m3_mv"
 echo "m7_vgs_mv = $&m7_mv"
 let out_v = v(oa)
 echo "out_v = $&out_v"
-let supply_na = -1e9 * i(Vvdd) / 10
+
+* HEADROOM AT X = +-50 MV, IN U_T
+let ut = 8.617333e-5 * v(kelvin)
+let source_hp = (v(vdd) - max(v(gna_hp), v(gnb_hp))) / ut
+let source_hm = (v(vdd) - max(v(gna_hm), v(gnb_hm))) / ut
+let sink_hp = min(v(gpa_hp), v(gpb_hp)) / ut
+let sink_hm = min(v(gpa_hm), v(gpb_hm)) / ut
+echo "source_x50_ut = $&source_hp"
+echo "source_xm50_ut = $&source_hm"
+echo "sink_x50_ut = $&sink_hp"
+echo "sink_xm50_ut = $&sink_hm"
+let m7_ut = (v(vdd) - v(oa)) / ut
+echo "m7_vgs_ut = $&m7_ut"
+
+* OUTPUT CURRENT PER HALF AGAINST THE RATIOS
+* M3 is ten times weaker than M1 and M6 ten times stronger than M4, so the loop gives the
+* geometric mean of the two pair devices' currents.
+let out_na = 1e9 * @m.xzero.xm7a.msky130_fd_pr__nfet_01v8_lvt[id]
+let ratio_na = 1e9 * sqrt(@m.xzero.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] * @m.xzero.xm4a.msky130_fd_pr__pfet_01v8_lvt[id])
+let out_hp_na = 1e9 * @m.xhp.xm7a.msky130_fd_pr__nfet_01v8_lvt[id]
+let out_hm_na = 1e9 * @m.xhm.xm7a.msky130_fd_pr__nfet_01v8_lvt[id]
+echo "output_na = $&out_na"
+echo "ratio_na = $&ratio_na"
+echo "output_x50_na = $&out_hp_na"
+echo "output_xm50_na = $&out_hm_na"
+let supply_na = -1e9 * i(Vvdd) / 12
 echo "supply_per_core_na = $&supply_na"
 .endc
 .end
