@@ -29,18 +29,29 @@ proc unit {name model w l nf gate drain source body} {
     return [list $name $model $w $l $nf $gate $drain $source $body]
 }
 
+# MP runs from VDD (A) up to GN (F), MN from GP (A) down to VSS (H), M3 from OUT (A) down to S (D).
 proc mp {pos half} {
-    set nets [dict create A {PA VDD} B {PB PA} C {PC PB} D {GN PC}]
-    lassign [lmap net [dict get $nets $pos] {expr {$net eq "VDD" ? $net : "$net$half"}}] drain source
-    return [unit MP$pos$half pfet 4 2 4 VBP $drain $source VDD]
+    set order {A B C D E F}
+    set index [lsearch $order $pos]
+    set drain [expr {$index == 5 ? "GN$half" : "P$pos$half"}]
+    set source [expr {$index == 0 ? "VDD" : "P[lindex $order [expr {$index - 1}]]$half"}]
+    return [unit MP$pos$half pfet 4 2 3 VBP $drain $source VDD]
 }
 
 proc mn {pos half} {
-    set order {A B C D}
+    set order {A B C D E F G H}
     set index [lsearch $order $pos]
     set drain [expr {$index == 0 ? "GP$half" : "N$pos$half"}]
-    set source [expr {$index == 3 ? "VSS" : "N[lindex $order [expr {$index + 1}]]$half"}]
-    return [unit MN$pos$half nfet 2 4 2 VBN $drain $source VSS]
+    set source [expr {$index == 7 ? "VSS" : "N[lindex $order [expr {$index + 1}]]$half"}]
+    return [unit MN$pos$half nfet 2 4 1 VBN $drain $source VSS]
+}
+
+proc m3 {pos half} {
+    set order {A B C D}
+    set index [lsearch $order $pos]
+    set drain [expr {$index == 0 ? "OUT$half" : "K[lindex $order [expr {$index - 1}]]$half"}]
+    set source [expr {$index == 3 ? "S$half" : "K$pos$half"}]
+    return [unit M3$pos$half nfet 20 1 4 GN$half $drain $source GN$half]
 }
 
 proc dummy {model w l net} {
@@ -49,25 +60,26 @@ proc dummy {model w l net} {
 
 # COMMON-CENTROID ROWS, TOP TO BOTTOM
 # A and B name the half, D is a dummy with every terminal on one net.
-#   MP     D  MPA.A MPA.B MPB.B MPB.A MPC.A MPC.B MPD.B MPD.A  D          n-well on VDD
+#   MP     D  MPA.A MPA.B MPB.B MPB.A ... MPF.B MPF.A  D                 n-well on VDD
 #   M6     D  A B B A A B B A A B B A  D                                 n-well islands on GPA, GPB
 #   M4 M5  D  M4A M4B M5B M5A M5A M5B M4B M4A  D                         n-well islands on GPA, GPB
 #   M1 M2  D  M1A M1B M2B M2A M2A M2B M1B M1A  D                         p-well islands, deep n-well
-#   M3 M7  D  M7A M3A.A M3A.B M7B M7B M3B.B M3B.A M7A  D                 p-well islands, deep n-well
-#   MN     D  MNA.A MNA.B MNB.B MNB.A MNC.A MNC.B MND.B MND.A  D         substrate
+#   M3 M7  D  M7A M3A.A M3A.B M3B.B M3B.A M7B M7B M3C.A M3C.B M3D.B M3D.A M7A  D
+#                                                                        p-well islands, deep n-well
+#   MN     D  MNA.A MNA.B MNB.B MNB.A ... MNH.B MNH.A  D                 substrate
 # Each entry holds the units and the gap between them.
 set rows {}
 
 set row [list [dummy pfet 4 2 VDD]]
-foreach {pos half} {A A A B B B B A C A C B D B D A} {lappend row [mp $pos $half]}
+foreach {pos half} {A A A B B B B A C A C B D B D A E A E B F B F A} {lappend row [mp $pos $half]}
 lappend row [dummy pfet 4 2 VDD]
 lappend rows [list $row 0.5]
 
-set row [list [dummy pfet 12.5 0.5 VDD]]
+set row [list [dummy pfet 12.5 1 VDD]]
 foreach half {A B B A A B B A A B B A} {
-    lappend row [unit M6$half pfet 12.5 0.5 10 GP$half VSS S$half GP$half]
+    lappend row [unit M6$half pfet 12.5 1 10 GP$half VSS S$half GP$half]
 }
-lappend row [dummy pfet 12.5 0.5 VDD]
+lappend row [dummy pfet 12.5 1 VDD]
 lappend rows [list $row 2.0]
 
 set row [list [dummy pfet 12.5 1 VDD]]
@@ -87,25 +99,32 @@ lappend row [dummy nfet 20 1 VDD]
 lappend rows [list $row 1.5]
 
 set row [list [dummy nfet 20 4 VDD]]
-foreach {device half} {7 A 3A A 3A B 7 B 7 B 3B B 3B A 7 A} {
-    switch $device {
-        7  {lappend row [unit M7$half nfet 20 4 2 VDD VDD OUT$half VDD]}
-        3A {lappend row [unit M3A$half nfet 20 3 3 GN$half OUT$half K$half GN$half]}
-        3B {lappend row [unit M3B$half nfet 20 3 3 GN$half K$half S$half GN$half]}
+foreach {device half} {7 A A A A B B B B A 7 B 7 B C A C B D B D A 7 A} {
+    if {$device == 7} {
+        lappend row [unit M7$half nfet 20 4 1 VDD VDD OUT$half VDD]
+    } else {
+        lappend row [m3 $device $half]
     }
 }
 lappend row [dummy nfet 20 4 VDD]
 lappend rows [list $row 1.5]
 
 set row [list [dummy nfet 2 4 VSS]]
-foreach {pos half} {A A A B B B B A C A C B D B D A} {
+foreach {pos half} {A A A B B B B A C A C B D B D A E A E B F B F A G A G B H B H A} {
     lappend row [mn $pos $half]
 }
 lappend row [dummy nfet 2 4 VSS]
 lappend rows [list $row 0.6]
 
 set deep_rows {3 4}
-set spine_nets {VDD VSS XP XN Y OUTA OUTB GNA GNB GPA GPB VBP VBN SA SB}
+# Half A's spines stand on the left and half B's on the right at mirrored places. The shared
+# nets have a spine further out on each side and tracks across the whole width, so they cross
+# both halves' spines alike.
+set half_a_spines {XP OUTA GNA GPA SA}
+set half_b_spines {XN OUTB GNB GPB SB}
+set shared_spines {VDD VSS Y VBP VBN}
+set spine_nets [concat $half_a_spines $half_b_spines $shared_spines]
+set partner [dict create XP XN XN XP OUTA OUTB OUTB OUTA GNA GNB GNB GNA GPA GPB GPB GPA SA SB SB SA]
 set ports {VDD VSS XP XN Y OUTA OUTB GNA GNB GPA GPB VBP VBN}
 
 # UNIT GEOMETRY
@@ -120,6 +139,7 @@ proc pad_offset {model} {return [expr {$model eq "nfet" ? 0.16 : 0.205}]}
 set pins {}
 set placed {}
 set xmin 1e9
+set xmax -1e9
 foreach entry $rows {
     lassign $entry units gap
     set total [expr {-$gap}]
@@ -143,21 +163,29 @@ foreach entry $rows {
         set x [expr {$x + [unit_width $l $nf] + $gap}]
     }
     set xmin [expr {min($xmin, [lindex $xs 0])}]
+    set xmax [expr {max($xmax, $x - $gap)}]
     lappend placed $xs
 }
 
 # SPINES
+# spine_x holds each net's spines, left before right
 set spine_x [dict create]
-set x [expr {$xmin - 6.0}]
-foreach net $spine_nets {
-    dict set spine_x $net $x
-    set x [expr {$x - 1.0}]
+set offset 6.0
+foreach a $half_a_spines b $half_b_spines {
+    dict set spine_x $a [list [expr {$xmin - $offset}]]
+    dict set spine_x $b [list [expr {$xmax + $offset}]]
+    set offset [expr {$offset + 1.0}]
+}
+foreach net $shared_spines {
+    dict set spine_x $net [list [expr {$xmin - $offset}] [expr {$xmax + $offset}]]
+    set offset [expr {$offset + 1.0}]
 }
 
 # TRACKS
 # Channel c lies above row c. Its upper zone takes the source and drain stripes of row c - 1,
 # which drop in metal1, and its lower zone the gates of row c, which rise in metal1, so the two
-# never cross. Tracks are packed left-edge first within a zone.
+# never cross. Tracks are packed left-edge first within a zone. A track of one half reaches
+# as far as the mirror image of its partner's, so the two halves' tracks have equal length.
 set tracks [dict create]
 set nrows [llength $rows]
 for {set c 0} {$c <= $nrows} {incr c} {
@@ -174,15 +202,48 @@ for {set c 0} {$c <= $nrows} {incr c} {
                 dict set spans $net [list $x $x]
             }
         }
+        set reach [dict create]
         foreach net [dict keys $spans] {
-            if {$net in $spine_nets} {
-                lassign [dict get $spans $net] a b
-                dict set spans $net [list [dict get $spine_x $net] $b]
+            lassign [dict get $spans $net] a b
+            if {$net in $half_b_spines} {set far $a} else {set far $b}
+            if {[dict exists $partner $net] && [dict exists $spans [dict get $partner $net]]} {
+                lassign [dict get $spans [dict get $partner $net]] pa pb
+                if {$net in $half_b_spines} {set far [expr {min($a, -$pb)}]} else {set far [expr {max($b, -$pa)}]}
+            }
+            dict set reach $net $far
+        }
+        foreach net [dict keys $spans] {
+            if {$net in $half_b_spines} {
+                dict set spans $net [list [dict get $reach $net] [lindex [dict get $spine_x $net] 0]]
+            } elseif {$net in $half_a_spines} {
+                dict set spans $net [list [lindex [dict get $spine_x $net] 0] [dict get $reach $net]]
+            } elseif {$net in $shared_spines} {
+                dict set spans $net [dict get $spine_x $net]
             }
         }
-        set sorted [lsort -real -index 1 [lmap net [dict keys $spans] {list $net {*}[dict get $spans $net]}]]
+        # Spine nets take a slot each, half A's above the shared nets and half B's mirrored below
+        # them, so the two halves see the same neighbours.
         set ends {}
         set assigned {}
+        set a_side {}
+        set b_side {}
+        set middle {}
+        foreach a $half_a_spines b $half_b_spines {
+            if {[dict exists $spans $a]} {set a_side [linsert $a_side 0 $a]}
+            if {[dict exists $spans $b]} {lappend b_side $b}
+        }
+        foreach net $shared_spines {
+            if {[dict exists $spans $net]} {lappend middle $net}
+        }
+        foreach net [concat $a_side $middle $b_side] {
+            lassign [dict get $spans $net] a b
+            lappend assigned [list $net [llength $ends] $a $b]
+            lappend ends 1e9
+        }
+
+        # the other nets packed below them
+        set local [lmap net [dict keys $spans] {expr {$net in $spine_nets ? [continue] : $net}}]
+        set sorted [lsort -real -index 1 [lmap net $local {list $net {*}[dict get $spans $net]}]]
         foreach span $sorted {
             lassign $span net a b
             set slot -1
@@ -303,7 +364,7 @@ for {set r 0} {$r < $nrows} {incr r} {
 }
 
 # METAL2 TRACKS AND METAL3 SPINES
-# Every port has a spine on the left, which joins its tracks in all channels and carries its label.
+# Every port has a spine, which joins its tracks in all channels and carries its label.
 set spine_span [dict create]
 dict for {c zones} $tracks {
     foreach zone {upper lower} {
@@ -312,7 +373,7 @@ dict for {c zones} $tracks {
             set ty [track_y $c $zone $slot]
             rect m2 [expr {$a - 0.2}] [expr {$ty - 0.18}] [expr {$b + 0.2}] [expr {$ty + 0.18}]
             if {$net in $spine_nets} {
-                via2 $a $ty
+                foreach x [dict get $spine_x $net] {via2 $x $ty}
                 if {[dict exists $spine_span $net]} {
                     lassign [dict get $spine_span $net] lo hi
                     dict set spine_span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
@@ -324,9 +385,10 @@ dict for {c zones} $tracks {
     }
 }
 foreach net $spine_nets {
-    set x [dict get $spine_x $net]
     lassign [dict get $spine_span $net] lo hi
-    rect m3 [expr {$x - 0.2}] [expr {$lo - 0.3}] [expr {$x + 0.2}] [expr {$hi + 0.3}]
+    foreach x [dict get $spine_x $net] {
+        rect m3 [expr {$x - 0.2}] [expr {$lo - 0.3}] [expr {$x + 0.2}] [expr {$hi + 0.3}]
+    }
 }
 
 # DEEP N-WELL
@@ -350,7 +412,7 @@ foreach r $deep_rows {
         set island_right [expr {max($island_right, $x1 + 0.265)}]
     }
 }
-set deep [list [expr {$island_left - 2.5}] [expr {$island_bottom - 1.2}] [expr {$island_right + 1.2}] [expr {$island_top + 1.2}]]
+set deep [list [expr {$island_left - 2.5}] [expr {$island_bottom - 1.2}] [expr {$island_right + 2.5}] [expr {$island_top + 1.2}]]
 lassign $deep dx0 dy0 dx1 dy1
 rect dnwell $dx0 $dy0 $dx1 $dy1
 rect nwell [expr {$dx0 - 0.4}] [expr {$dy0 - 0.4}] [expr {$dx1 + 0.4}] [expr {$dy1 + 0.4}]
@@ -359,21 +421,22 @@ foreach island $islands {
     erase nwell
 }
 
-# n-tap strip on VDD along the left edge of the deep n-well
-set tx [expr {$dx0 + 0.8}]
+# n-tap strips on VDD along the left and right edges of the deep n-well
 set ty0 [expr {$dy0 + 0.5}]
 set ty1 [expr {$dy1 - 0.5}]
-rect nsd [expr {$tx - 0.205}] [expr {$ty0 - 0.12}] [expr {$tx + 0.205}] [expr {$ty1 + 0.12}]
-rect nsc [expr {$tx - 0.085}] $ty0 [expr {$tx + 0.085}] $ty1
-rect li [expr {$tx - 0.085}] [expr {$ty0 - 0.08}] [expr {$tx + 0.085}] [expr {$ty1 + 0.08}]
-box [um [expr {$tx - 0.085}]] [um $ty0] [um [expr {$tx + 0.085}]] [um $ty1]
-sky130::mcon_draw vert
-dict for {c zones} $tracks {
-    foreach zone {upper lower} {
-        foreach t [lindex [dict get $zones $zone] 1] {
-            lassign $t net slot a b
-            set ty [track_y $c $zone $slot]
-            if {$net eq "VDD" && $ty > $ty0 + 0.3 && $ty < $ty1 - 0.3} {via1 $tx $ty}
+foreach tx [list [expr {$dx0 + 0.8}] [expr {$dx1 - 0.8}]] {
+    rect nsd [expr {$tx - 0.205}] [expr {$ty0 - 0.12}] [expr {$tx + 0.205}] [expr {$ty1 + 0.12}]
+    rect nsc [expr {$tx - 0.085}] $ty0 [expr {$tx + 0.085}] $ty1
+    rect li [expr {$tx - 0.085}] [expr {$ty0 - 0.08}] [expr {$tx + 0.085}] [expr {$ty1 + 0.08}]
+    box [um [expr {$tx - 0.085}]] [um $ty0] [um [expr {$tx + 0.085}]] [um $ty1]
+    sky130::mcon_draw vert
+    dict for {c zones} $tracks {
+        foreach zone {upper lower} {
+            foreach t [lindex [dict get $zones $zone] 1] {
+                lassign $t net slot a b
+                set ty [track_y $c $zone $slot]
+                if {$net eq "VDD" && $ty > $ty0 + 0.3 && $ty < $ty1 - 0.3} {via1 $tx $ty}
+            }
         }
     }
 }
@@ -381,7 +444,7 @@ dict for {c zones} $tracks {
 # PORT LABELS ON THE SPINES
 set index 0
 foreach net $ports {
-    set x [dict get $spine_x $net]
+    set x [lindex [dict get $spine_x $net] 0]
     lassign [dict get $spine_span $net] lo hi
     box [um [expr {$x - 0.2}]] [um $hi] [um [expr {$x + 0.2}]] [um [expr {$hi + 0.3}]]
     label $net center m3

@@ -91,13 +91,13 @@ PWELL_MODEL = """.model pd_pw2dn d level=3 tlevc=1 area=1e12
 + gap1=0.000473 gap2=1110"""
 
 WELLS = [
-    pwell("DPWA", "GNA", "VDD", 1211, 373, "p-well islands of M1A M2A M3A, six in the deep n-well"),
-    pwell("DPWB", "GNB", "VDD", 1211, 373, "p-well islands of M1B M2B M3B"),
-    well("DNWA", "model__parasitic__diode_ps2dn", "VSS", "GPA", 1141, 446,
+    pwell("DPWA", "GNA", "VDD", 1303, 468, "p-well islands of M1A M2A M3A, eight in the deep n-well"),
+    pwell("DPWB", "GNB", "VDD", 1303, 468, "p-well islands of M1B M2B M3B"),
+    well("DNWA", "model__parasitic__diode_ps2dn", "VSS", "GPA", 1571, 506,
          "n-well islands of M4A M5A M6A, ten, ps2dn for ps2nw"),
-    well("DNWB", "model__parasitic__diode_ps2dn", "VSS", "GPB", 1141, 446,
+    well("DNWB", "model__parasitic__diode_ps2dn", "VSS", "GPB", 1571, 506,
          "n-well islands of M4B M5B M6B"),
-    well("DDN", "model__parasitic__diode_ps2dn", "VSS", "VDD", 5759, 326,
+    well("DDN", "model__parasitic__diode_ps2dn", "VSS", "VDD", 5579, 319,
          "deep n-well around the p-well islands and M7"),
 ]
 WELL_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("GNA", "inout"), ("GNB", "inout"),
