@@ -2,7 +2,7 @@
 * The deck supplies vcm_src from vcm_mid, and inp_src, inn_src, thr_src, test_src and ty_src.
 
 * SETTINGS
-.param thr_offset=4.0m
+.param thr_offset=3.6m
 .param ramp=10u
 .param iref_delay=0
 .param iref_rise={ramp}        $ rise time of the reference current
