@@ -9,9 +9,10 @@ Core sizing sweeps (R1, R5)
 
 Before the whole detector ran, we swept the DTMOS pairs and the output diode M7 at DC with the
 bias cell on a 10 nA reference and VCM at VDD/2. ``make block BENCH=core CORNER=.. VDD=.. TEMP=..``
-repeats the final sizes on the schematic: K from four cores at X = Y = +-20 mV, K in normal mode
+repeats the present sizes on the schematic: K from four cores at X = Y = +-20 mV, K in normal mode
 behind the front end's 50 kohm (k_source), the input resistance, and the headroom of a fifth core
-at zero input.
+at zero input. It also prints the headroom at X = +-50 mV and the output current per half (section
+Core ratios at one length). The table holds the present core.
 
 .. list-table::
    :header-rows: 1
@@ -25,67 +26,70 @@ at zero input.
      - M3 V_DS (mV)
      - M7 V_GS (mV)
    * - tt 0.60 V 27 C
-     - 8.03
-     - 8.09
-     - 8956
-     - 187
-     - 234
-     - 208
-     - 148
+     - 7.88
+     - 8.04
+     - 17360
+     - 205
+     - 251
+     - 212
+     - 139
    * - ss 0.54 V 0 C
-     - 8.28
-     - 8.40
-     - 8917
-     - 107
-     - 95
-     - 127
-     - 188
+     - 8.32
+     - 8.53
+     - 17770
+     - 123
+     - 113
+     - 135
+     - 177
    * - ff 0.66 V 70 C
-     - 6.45
-     - 6.26
-     - 2530
-     - 284
-     - 327
-     - 307
-     - 129
+     - 6.15
+     - 5.93
+     - 2886
+     - 301
+     - 329
+     - 305
+     - 128
    * - sf 0.54 V 70 C
-     - 6.59
-     - 6.57
-     - 7968
-     - 231
-     - 181
-     - 252
-     - 80
+     - 6.46
+     - 6.47
+     - 12460
+     - 245
+     - 199
+     - 243
+     - 75
    * - fs 0.54 V 70 C
-     - 6.11
-     - 5.09
-     - 886
-     - 188
-     - 269
-     - 213
-     - 184
+     - 5.05
+     - 4.22
+     - 936
+     - 217
+     - 270
+     - 228
+     - 175
    * - sf 0.54 V 0 C
-     - 7.74
-     - 7.86
-     - 8898
-     - 147
-     - 57
-     - 166
-     - 149
+     - 8.00
+     - 8.21
+     - 17610
+     - 163
+     - 72
+     - 170
+     - 140
 
 - In the first sweeps a pfet DTMOS diode for M7, sized for 2U_T of M3 headroom at ss 0 C, fell
   deep into its zero-bias region at ff 70 C, where its V_T drops by more than 0.2 V, so K would
-  have collapsed there (R1). M7 is the nfet_01v8_lvt DTMOS diode from VDD (W/L 76/4), whose
+  have collapsed there (R1). M7 is the nfet_01v8_lvt DTMOS diode from VDD (now W/L 40/4), whose
   spread is about half that of the pfet. It keeps V_GS above 4U_T at ff 70 C (table above).
-- M3 is two W/L 60/3 devices in series and M6 is five times M4, which lowers the shared source node
-  so M3 keeps 126 mV at ss 0.54 V 0 C.
-- The NMOS pair is the smallest W/L that meets its headroom (200). The PMOS pair runs at a
-  quarter of the pair current and is W/L 75 (next section).
+- M3 is four W/L 80/1 devices in series, ten times weaker than M1, and M6 is ten times M4, which
+  lowers the shared source node so M3 keeps 135 mV at ss 0.54 V 0 C.
+- The NMOS pair is the smallest W/L that meets its headroom (200) and runs at 5 nA. The PMOS pair
+  is W/L 75 and runs at 1.25 nA (section Core ratios at one length).
 - M7 is an NMOS with its body on VDD, so OUTA and OUTB carry no well junction of their own and
   pd_mult_wells has no OUTA and OUTB ports.
 
 Core gain at the fast-pfet hot corner (R5)
 ------------------------------------------
+
+The figures of this section come from earlier cores. Section Core ratios at one length gives the
+present sizes.
 
 - The detector tripped at 84.1 mV at fs 0.54 V 70 C and 85.2 mV at fs 0.66 V 70 C, with the
   averaged difference at the trip at 4.9 mV as at tt, so K was low. The core behind the front
@@ -97,9 +101,9 @@ Core gain at the fast-pfet hot corner (R5)
 - Fix: the sink MN runs the pfet pair at 2.5 nA (eight in series of two unit fingers) and the
   pair is W/L 75, so V_SG at the cold corners is unchanged and the zero-bias current is a
   quarter. The input resistance at fs 70 C is now 886 kohm and the loss 19 % (table above).
-- The nfet pair carries 10 nA and the pfet pair 2.5 nA, so 7.5 nA per half flows into the front
-  end. That shifts INP by 0.6 mV and INN by 0.2 mV, which the square law turns into a
-  negligible term.
+- The nfet pair carries 5 nA and the pfet pair 1.25 nA in the present core, so 3.75 nA per half
+  flows into the front end. That shifts INP by 0.3 mV and INN by 0.1 mV, which the square law
+  turns into a negligible term.
 - The GP node now has a quarter of the conductance. The core's 5 kHz output is 4.6 % below its
   500 Hz output at tt and 7 % at ss 0.54 V 0 C, against 1.5 % before. THR is set at tt, which
   absorbs most of it.
@@ -122,9 +126,18 @@ Drawn core
 - The core's schematic no longer carries estimated wire loads. Every row of
   signoff/powerdetect.toml runs with the extracted core (capacitance only), while the wells
   stay schematic because Magic extracts no well diodes.
-- Magic's extraction adds the well area capacitance of GP and GN (0.47 and 0.20 pF), which
-  pd_mult_wells already carries as junction capacitance, so these nodes are loaded twice. That
-  is the conservative side. The extracted core lowers the 5 kHz gain by about 5 %.
+- Magic's extraction adds the well area capacitance of GP and GN (0.29 pF from GPA to VSS and
+  0.22 pF from GNA to VDD in the present core), which pd_mult_wells already carries as junction
+  capacitance, so these nodes are loaded twice. That is the conservative side.
+- Half A's spines stand on the left of the array and half B's at mirrored places on the right.
+  Each half's tracks reach as far as the mirror image of its partner's, and in every channel
+  half A's tracks lie above the shared nets and half B's mirrored below them. The first drawing
+  had every spine on the left and packed the tracks left-edge first, which put GNA's and GPA's
+  tracks next to the VDD track and gave GNA 193 fF to VDD against 164 fF for GNB, and SA 97 fF
+  against 87 fF for SB. The present layout gives 221 and 213 fF to VDD, and 357 and 364 fF in
+  all on GNA and GNB, 428 and 439 fF on GPA and GPB, and 176 and 181 fF on SA and SB
+  (``signoff extract signoff/powerdetect_core.toml pd_mult_core``). What is left comes from the
+  common-centroid rows, whose ends are half A's units.
 
 Well junction diodes in ngspice
 -------------------------------
@@ -309,7 +322,8 @@ Mismatch at ss 0.54 V 0 C
   MC_MM_SWITCH on, 16 seeds) then showed 1.3 mV sigma of OUTB - OUTA, most of it from the
   8 um2 sources MP and MN, whose current mismatch moves the two halves' outputs apart.
 - Fix: MP and MN are each four devices in series of four unit fingers, the W/L of the pd_bias
-  unit at 16 times its area, and M3 keeps the larger W/L 60/3 pair. The core's sigma fell to
+  unit at 16 times its area, and M3 keeps the larger W/L 60/3 pair (previous core; the present
+  MP is six in series of three fingers and MN eight in series of one). The core's sigma fell to
   about 0.6 mV. THR - VCM went from 3.7 to 4.0 mV to hold the tt trip at 53 mV, which also widens
   the release margin. The full run now has all 40 samples in the window and released, with 1.39
   to 1.49 mV of hysteresis.
@@ -432,6 +446,8 @@ the schematic.
 Squarer speed
 -------------
 
+This section describes the previous core (M6 at W/L 750/0.5 beside M4 at L = 1, M3 at L = 3).
+
 - The model's trip spread 0.69 to 2.32 dB from 1 to 20 kHz over the five corners (2.13 dB at
   tt, 2.32 dB at ss_cold) against the 1.5 dB of the stretch row model_flatness, with M6 at W/L
   1500/1 and the pfet pair on 2.5 nA (``signoff run signoff/powerdetect.toml``, extracted core,
@@ -463,3 +479,202 @@ Squarer speed
   VBP. The same deck with a 2 us step limit, or with gear integration, completes and trips at
   39.76 mV, so the stop is ngspice's trapezoidal step control, not the circuit. No point of the
   sign-off run stopped, so the benches keep their 4 us step and the default method.
+
+Core ratios at one length (V1, V3, P4)
+--------------------------------------
+
+The translinear loop M1, M4, M3, M6 sets the output current of a half to the geometric mean of
+the two pair devices' currents, scaled by the ratios of M3 to M1 and M6 to M4. The previous core
+built those ratios from devices of different length (M3 two W/L 60/3 in series beside M1 at
+L = 1, M6 W/L 750/0.5 beside M4 at L = 1). The kit's lvt threshold moves with length, so the
+ratios were the kit's and not ours.
+
+- Failure: the previous core carried 11.7 nA per half at tt, where its ratios give 3.5 nA, and
+  70.9 nA at fs 0.54 V 70 C, and each core drew 173 nA at fs 0.66 V 70 C (``make block
+  BENCH=core`` on the previous core's schematic). Half A's sink had 42 mV at zero input and
+  25 mV (1.05 U_T) at X = -50 mV at sf 0.54 V 0 C, because the pfet pair ran at 5 nA for the
+  stretch row model_flatness.
+- Fix, ratios: every ratio is now built from identical units at one drawn length. M3 is four
+  devices in series of four of M1's 20/1 fingers (W/L 20, 320 um2, ten times weaker than M1), and
+  M6 is sixty of M4's 12.5/1 fingers (W/L 750, ten times stronger than M4), so r = 10.
+- Fix, headroom: GP sits V_SG of the pfet pair below the input, and half A's input sits X/2
+  below VCM at X = -50 mV. At sf 0.54 V 0 C that leaves room for a current density of about
+  0.008 nA per unit of W/L. The pfet pair stays W/L 75 and runs at 1.25 nA (the sink MN, eight
+  pd_bias unit fingers in series), which gives 2.13 U_T there.
+- We chose the sizes with a sizing deck outside the benches: a parametrised copy of the core's
+  schematic behind the front end's 50 kohm, gain read at X = 50 mV in normal mode, so its gains
+  sit below the block bench's. A wider pfet pair at a higher current gives the same headroom,
+  but the pair's zero-bias current at fs 70 C grows with its W/L and lowers the input resistance
+  (R5): at r = 20 the gain at fs 0.54 V 70 C was 2.2 1/V for W/L 125 and 2.9 1/V for W/L 75.
+- The pfet lvt threshold spreads by about 0.3 V from sf 0 C to fs 70 C, more than the V_SG that
+  the headroom allows at sf 0 C. At ff and fs 70 C the pfet pair therefore sits at zero bias
+  (V_SG of a few mV), and the output current there is set by M6's own strength, not by the
+  ratios. A smaller r gives more K at fs 70 C and more current: in the sizing deck r = 20 gave
+  11 nA per half and 2.9 1/V at fs 0.54 V 70 C, r = 10 17 nA and 3.9 1/V, r = 5 20 nA and
+  4.2 1/V (all with the nfet pair on 10 nA). With r = 10 and the nfet pair on 10 nA the block
+  bench gave 67.5 nA per core at fs 0.66 V 70 C, so the nfet pair now runs at 5 nA (MP, six in
+  series of three pd_bias unit fingers, 144 um2 for matching). The output current falls by the
+  square root of two and K does not change.
+- M7 is now W/L 40/4 (W/L 10), so it stays a log diode at the lower current (table below).
+
+The block bench gives, per half and on the schematic (``make block BENCH=core CORNER=..
+VDD=.. TEMP=..``), the output current at zero input against the ratios' prediction, the root of
+the product of M1's and M4's drain currents, and the supply current of one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output (nA)
+     - Ratios (nA)
+     - Core supply (nA)
+     - M7 V_GS (U_T)
+   * - tt 0.60 V 27 C
+     - 1.67
+     - 1.26
+     - 12.6
+     - 5.36
+   * - ss 0.54 V 0 C
+     - 1.25
+     - 1.16
+     - 11.3
+     - 7.50
+   * - sf 0.54 V 0 C
+     - 1.25
+     - 1.16
+     - 11.5
+     - 5.95
+   * - sf 0.54 V 70 C
+     - 1.94
+     - 1.33
+     - 13.6
+     - 2.53
+   * - sf 0.66 V 70 C
+     - 2.01
+     - 1.35
+     - 13.8
+     - 2.57
+   * - ff 0.54 V 70 C
+     - 9.97
+     - 1.37
+     - 29.8
+     - 4.31
+   * - ff 0.66 V 70 C
+     - 10.3
+     - 1.40
+     - 30.5
+     - 4.34
+   * - fs 0.54 V 70 C
+     - 14.4
+     - 1.23
+     - 40.5
+     - 5.91
+   * - fs 0.66 V 70 C
+     - 14.9
+     - 1.26
+     - 41.6
+     - 5.94
+
+- At the slow corners the current lies within 8 % of the ratios, and at tt 33 % above them,
+  where the pfet pair is already near its zero-bias region. At ff and fs 70 C it is 7 to 12
+  times the prediction for the reason above. That is 5 to 6 times less than the previous core's
+  70.9 nA.
+- The output current per half is 1.7 nA at tt, not the 5 nA of the budget. More current would
+  need more pfet pair current, which the headroom forbids, or ratios above one, which raise the
+  current at fs 70 C as much.
+- M7 keeps V_GS at 4.31 to 4.34 U_T at ff 70 C and 5.9 U_T at fs 70 C. At sf 70 C, where the nfet
+  is fast and the current low, it is 2.5 U_T, so its zero-bias current is about 8 % of the
+  output current there. The sf 70 C trips below stay inside their window.
+
+The headroom row runs benches/core_headroom.sp: the whole detector through the fixture, DC
+X = +50 mV and then -50 mV held 1 ms each after the supply ramp, normal mode, and the lowest of
+VDD - GNA, VDD - GNB, GPA and GPB over the last 0.3 ms of each, divided by kT/q. With the
+extracted core (``signoff sim signoff/powerdetect.toml core_headroom --corner C`` at each corner,
+about 3 s a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest at the corner (U_T)
+     - Lowest over its extremes (U_T)
+     - Where
+   * - tt
+     - 6.94
+     - 4.87
+     - source, 0.54 V 0 C
+   * - ss_cold
+     - 3.74
+     - 3.74
+     - sink, 0.54 V 0 C
+   * - ff_hot
+     - 9.28
+     - 5.53
+     - source, 0.54 V 0 C
+   * - sf_hot
+     - 5.90
+     - 2.11
+     - sink, 0.54 V 0 C
+   * - fs_hot
+     - 6.43
+     - 3.83
+     - source, 0.54 V 0 C
+
+The sink at sf 0.54 V 0 C is the binding point, 2.11 U_T against the row's 2.
+
+The drawn core follows the new sizes in the same script and rows (section Drawn core). It covers
+27,360 um2 (18,722 um2 before), mostly because M6 at L = 1 is twice as long as before and its row
+sets the width. ``signoff run signoff/powerdetect_core.toml`` ends SIGNOFF PASS (DRC, LVS,
+extraction, the planted LVS fault caught) with an extracted K of 7.88, 8.30 and 6.17 1/V at tt,
+ss_cold and ff_hot.
+
+Squarer speed with the new core:
+
+- The pfet pair's current density is a quarter of the previous core's, so GP, the slowest node,
+  is slower. The model's input pole is 5.27 us and its flatness 1.92 dB on the schematic at tt
+  (``make model CORNER=tt``), and 7.00 us and 2.80 dB with the extracted core (``signoff sim
+  signoff/powerdetect.toml model --corner tt``), against 3.38 us and 1.43 dB for the previous core.
+  The extracted run loads GP twice with its n-well (section Drawn core), which accounts for the
+  gap between the two. model_agreement stays at 0.16 dB (extracted) and 0.35 dB (schematic).
+- The stretch row model_flatness is therefore missed. GP's pole is set by the pair's current
+  density, which the headroom fixes, and by the n-well area on GP, of which M6 holds four
+  fifths. With r = 5 M6's n-well would halve, which makes GP about a third faster, not enough
+  for 1.5 dB, and the current at fs 70 C would rise. We left the flatness as a printed miss.
+- The slower squarer also lowers the core's 5 kHz output, so the tt trip rose from 53.0 to
+  55.7 mV at the same THR (extracted core). THR - VCM is now 3.6 mV, which puts the tt trip at
+  53.2 mV (``signoff sim signoff/powerdetect.toml trip --corner tt --at thr_offset=0.0035,0.0036``).
+
+Whole detector with the extracted core (``signoff sim signoff/powerdetect.toml trip --corner C``,
+THR - VCM at 3.6 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip at the corner (mV)
+     - Trip over 0.54 and 0.66 V, 0 and 70 C (mV)
+   * - tt
+     - 53.2
+     - 51.4 to 56.7
+   * - ss_cold
+     - 54.4
+     - 52.5 to 58.5
+   * - ff_hot
+     - 59.0
+     - 50.1 to 59.0
+   * - sf_hot
+     - 64.2
+     - 53.3 to 64.2
+   * - fs_hot
+     - 64.0
+     - 48.1 to 65.1
+
+Every run gave one rising FLAG edge. The previous core tripped at 49.9 to 65.4 mV over the same
+points.
+
+- The response bench at fs 0.66 V 70 C (``signoff sim signoff/powerdetect.toml response
+  --corner fs_hot --at vdd=0.66``) gives 0.103 uW with FLAG high and 0.100 uW with FLAG low, a
+  supply current of 156 nA with the reference. The previous core gave 0.194 uW there. One core
+  draws 41.6 nA of it (block bench above), and the rest is the blocks that the core does not
+  hold: the selected test gate's p-well, the bias-present pull-up and the comparator. FLAG rises
+  0.52 ms after the step there.

@@ -36,7 +36,7 @@ def series(names, model, width, length, fingers, top, gate, bottom, body, reason
 HALVES = {"A": "XP", "B": "XN"}
 HALF = [
     *series([f"MP{letter}{{h}}" for letter in "FEDCBA"], "pfet_01v8_lvt", 12, 2, 3, "GN{h}", "VBP", "VDD", "VDD",
-            {0: "5 nA pair current: halves the output current at fs 70 C, where the pfet pair sits at zero bias",
+            {0: "5 nA pair current: the output current at fs 70 C, where the pfet pair sits at zero bias, goes with its root",
              5: "six in series of three unit fingers: half the W/L of the pd_bias unit, 18 times its area"}),
     fet("M1{h}", "nfet_01v8_lvt", 200, 1, 10, "GN{h}", "GN{h}", "{v1}", "GN{h}",
         "W/L 200 keeps V_GS near 0.15 V at ss 0 C so MP keeps 2U_T at X/2 = 25 mV"),
