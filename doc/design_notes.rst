@@ -678,3 +678,22 @@ points.
   draws 41.6 nA of it (block bench above), and the rest is the blocks that the core does not
   hold: the selected test gate's p-well, the bias-present pull-up and the comparator. FLAG rises
   0.52 ms after the step there.
+
+Mismatch with the new core, ss 0.54 V 0 C (``signoff sim signoff/powerdetect.toml dc_trip
+--corner ss_cold --samples 40``, extracted core):
+
+- 39 of the 40 samples have both DC trips in the window and release at zero input. The trips
+  spread from 23.7 to 42.3 mV (positive, mean 33.4 mV) and 25.6 to 42.7 mV (negative, mean
+  34.4 mV), and the hysteresis from 1.48 to 1.84 mV. With VCM 10 mV off mid-supply the trips
+  are 33.5 to 35.2 mV. The trips sit lower than with the previous core because THR - VCM is now
+  3.6 mV.
+- Sample 15 gave no figures. 169 us into the power-up, while the comparator settled, OUTB fell
+  from +0.31 to -0.36 V within one 14 ns step and AVGB then ran into the averager's false solution
+  of about 1.6 kV, so the bench voided the run ("Timestep too small" at xdut.xcmp.first). The
+  same deck with the transient's step limit at 5 us instead of 10 us runs through and gives
+  29.2 and 31.5 mV, in the window and released (the sample's own deck, run again with ngspice
+  in the run's compatibility mode). The failure is ngspice's step control, not the circuit.
+- The figures above are read from the 40 samples' own logs. The sign-off command did not print
+  its rows: the run also repeats the 40 samples at the temp = 0 point of the sf row, which at
+  ss_cold is the same point, and we stopped it there. How trip_mismatch scores a voided sample
+  was therefore not seen. Counted as a miss, it leaves 39 of 40 against the 38 needed.
