@@ -697,3 +697,8 @@ Mismatch with the new core, ss 0.54 V 0 C (``signoff sim signoff/powerdetect.tom
   its rows: the run also repeats the 40 samples at the temp = 0 point of the sf row, which at
   ss_cold is the same point, and we stopped it there. How trip_mismatch scores a voided sample
   was therefore not seen. Counted as a miss, it leaves 39 of 40 against the 38 needed.
+
+Other rows on the new core, extracted: test mode gives all four quadrants at sf_hot and its
+extremes, with hysteresis of 1.94 to 2.46 mV (``signoff sim signoff/powerdetect.toml quadrants
+--corner sf_hot``), and the production tester's K is 0.37 % from the DC slope at tt (``signoff sim
+signoff/powerdetect.toml tester --corner tt``). The other rows were not run with this core.
