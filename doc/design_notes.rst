@@ -131,7 +131,7 @@ Drawn core
   capacitance, so these nodes are loaded twice. That is the conservative side.
 - Half A's spines stand on the left of the array and half B's at mirrored places on the right.
   Each half's tracks reach as far as the mirror image of its partner's, and in every channel
-  half A's tracks lie above the shared nets and half B's mirrored below them. The first drawing
+  half A's tracks lie above the shared nets and half B's mirrored below them. The previous drawing
   had every spine on the left and packed the tracks left-edge first, which put GNA's and GPA's
   tracks next to the VDD track and gave GNA 193 fF to VDD against 164 fF for GNB, and SA 97 fF
   against 87 fF for SB. The present layout gives 221 and 213 fF to VDD, and 357 and 364 fF in
