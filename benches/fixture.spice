@@ -7,11 +7,14 @@
 .param iref_delay=0
 .param iref_rise={ramp}        $ rise time of the reference current
 .param ref_resistance=1G      $ leak across the IREF pin, 1e15 for a pin left open
+.param ripple=0                $ peak supply ripple, from the end of the ramp
+.param ripple_frequency=1k
 
 XDUT vdd 0 inp inn vcm thr iref test ty flag pd_detector
 
 * SUPPLY AND REFERENCES
-Vvdd vdd 0 PWL(0 0 {ramp} {vdd})
+Vvdd vdd supply_ripple PWL(0 0 {ramp} {vdd})
+Vripple supply_ripple 0 SIN(0 {ripple} {ripple_frequency} {ramp})
 Vvcm vcm_mid 0 PWL(0 0 {ramp} {vdd / 2})
 Rvcm vcm_src vcm 100k
 Rthr thr_src thr 100k

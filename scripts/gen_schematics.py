@@ -124,13 +124,22 @@ BIAS_WIRES = [("IREF", "5f"), ("VBP", "20f"), ("VBN", "20f")]
 # The TY path is a T-switch: while TEST is low, MCL holds its midpoint MID at VDD, so MTN's
 # off current goes to VDD and MYN sits off with V_GS = -V(Y) and its body reversed as well.
 # A pfet in the TY path would leak at V_SG = 0 from MID (2 uA at ff 0.66 V 70 C), hence nfets only.
+# MSN's p-well is not tied to TESTB: at VDD it forward-biases into SIG and Y by VDD - VCM. A long
+# pfet stack feeds it instead, whose resistance caps that current at hot corners while the pA
+# that the junction draws when cold still leave the well near VDD.
 # The lvt nfet's halo makes L = 0.5 um conduct better at mid-rail than L = 0.15 um.
 TESTMUX = [
     fet("MINN", "nfet_01v8_lvt", 1, 0.15, 1, "TESTB", "TEST", "VSS", "VSS", "TEST inverter"),
     fet("MINP", "pfet_01v8_lvt", 2, 0.5, 1, "TESTB", "TEST", "VDD", "VDD",
         "TEST inverter, drives the SIG gate's p-well; L = 0.5 cuts its off current in test mode tenfold"),
-    fet("MSN", "nfet_01v8_lvt", 72, 0.5, 8, "SIG", "TESTB", "Y", "TESTB",
-        "DTMOS in its own p-well, W/L 144: 64 kohm with MSP at ss 0.54 V 0 C, 48 kohm at sf 0 C"),
+    fet("MSN", "nfet_01v8_lvt", 72, 0.5, 8, "SIG", "TESTB", "Y", "SWELL",
+        "p-well on SWELL, W/L 144: 64 kohm with MSP at ss 0.54 V 0 C, 48 kohm at sf 0 C"),
+    *series([f"MWU{i}" for i in range(24, 0, -1)], "pfet_01v8_lvt", 0.42, 20, 1, "TESTB", "TEST", "SWELL", "VDD",
+            {0: "SWELL pull-up, 24 of 0.42/20 in series, about 100 Mohm at ff 70 C: "
+                "the p-well passes 0.2 nA into SIG there instead of 32 nA"},
+            [f"SWELL{i}" for i in range(23, 0, -1)]),
+    fet("MWD", "nfet_01v8_lvt", 0.42, 1, 1, "SWELL", "TEST", "VSS", "VSS",
+        "empties SWELL in test mode, where the pull-up is off"),
     fet("MSP", "pfet_01v8_lvt", 72, 0.35, 8, "SIG", "TEST", "Y", "TEST",
         "DTMOS, carries most of the current at ss 0 C"),
     fet("MTN", "nfet_01v8_lvt", 144, 0.5, 16, "TY", "TEST", "MID", "TEST",
@@ -139,11 +148,11 @@ TESTMUX = [
         "Y side of the T-switch, same as MTN; off by -V(Y), leaks pA into Y"),
     fet("MCL", "pfet_01v8_lvt", 1, 1, 1, "MID", "TEST", "VDD", "VDD",
         "midpoint clamp, holds MID within 1 mV of VDD; L = 1 keeps its test-mode leak near 1 nA"),
-    pwell("DPWS", "TESTB", "VDD", 144, 48, "p-well of MSN, 12 x 12 um in the deep n-well"),
+    pwell("DPWS", "SWELL", "VDD", 144, 48, "p-well of MSN, 12 x 12 um in the deep n-well"),
     pwell("DPWT", "TEST", "VDD", 480, 104, "shared p-well of MTN and MYN, 12 x 40 um"),
     well("DNWS", "model__parasitic__diode_ps2dn", "VSS", "TEST", 121, 44,
          "n-well of MSP, 11 x 11 um, ps2dn for ps2nw"),
-    well("DNWV", "model__parasitic__diode_ps2dn", "VSS", "VDD", 40, 26, "n-well of MINP and MCL"),
+    well("DNWV", "model__parasitic__diode_ps2dn", "VSS", "VDD", 840, 170, "n-well of MINP, MCL and the MWU stack"),
     well("DDNT", "model__parasitic__diode_ps2dn", "VSS", "VDD", 1200, 160,
          "deep n-well around both p-wells"),
 ]
@@ -163,9 +172,9 @@ def stack(prefix, count, model, width, length, fingers, top, gate, bottom, body,
 
 COMPARATOR = [
     # signal and threshold pairs
-    fet("MSP", "nfet_01v8_lvt", 50, 10, 1, "DIODE", "SIGP", "SIGTAIL", "VSS",
-        "W/L 5: V_GS 0.29 V at ss 0 C leaves the tail and the drain 2U_T at SIGP = VDD - 0.18 V"),
-    fet("MSN", "nfet_01v8_lvt", 50, 10, 1, "FIRST", "SIGN", "SIGTAIL", "VSS", "same as MSP, 500 um2 each"),
+    fet("MSP", "nfet_01v8_lvt", 30, 20, 1, "DIODE", "SIGP", "SIGTAIL", "VSS",
+        "W/L 1.5: splits DIODE's 0.19 V at sf 0.54 V 0 C into 4U_T for the tail and for the drain"),
+    fet("MSN", "nfet_01v8_lvt", 30, 20, 1, "FIRST", "SIGN", "SIGTAIL", "VSS", "same as MSP, 600 um2 each"),
     *stack("MTS", 4, "nfet_01v8_lvt", 8, 4, 4, "SIGTAIL", "VBN", "VSS", "VSS", "SIGTAIL",
            "tail: 4 in series of 4 VBN unit fingers for 10 nA, 16 units because the tail ratio sets the gain ratio"),
     fet("MTR", "nfet_01v8_lvt", 400, 2, 4, "DIODE", "REF", "THRTAIL", "VSS",
@@ -174,32 +183,40 @@ COMPARATOR = [
     *stack("MTT", 4, "nfet_01v8_lvt", 8, 4, 4, "THRTAIL", "VBN", "VSS", "VSS", "THRTAIL", "same as the signal tail"),
 
     # load
-    *stack("MLD", 2, "pfet_01v8_lvt", 32, 20, 16, "DIODE", "DIODE", "VDD", "WELL", "DIODEMID",
-           "diode, two of 16 fingers 2/20: V_SD 0.35 V at ss 0.54 V 0 C, 4U_T at ff 70 C, 1280 um2"),
-    *stack("MLF", 2, "pfet_01v8_lvt", 32, 20, 16, "FIRST", "FIRST", "VDD", "WELL", "FIRSTMID", "same as MLD"),
-    *stack("MXD", 2, "pfet_01v8_lvt", 24, 20, 12, "DIODE", "FIRST", "VDD", "WELL", "CROSSDMID",
+    *stack("MLD", 2, "pfet_01v8_lvt", 48, 10, 16, "DIODE", "DIODE", "VDD", "WELL", "DIODEMID",
+           "diode, two of 16 unit fingers 3/10, 960 um2: W/L 0.3 keeps DIODE 0.19 V above VSS at sf 0.54 V 0 C"),
+    *stack("MLF", 2, "pfet_01v8_lvt", 48, 10, 16, "FIRST", "FIRST", "VDD", "WELL", "FIRSTMID", "same as MLD"),
+    *stack("MXD", 2, "pfet_01v8_lvt", 36, 10, 12, "DIODE", "FIRST", "VDD", "WELL", "CROSSDMID",
            "cross-coupled, 12 fingers: 3/4 of the diode, so the pair stays clearly below latching"),
-    *stack("MXF", 2, "pfet_01v8_lvt", 24, 20, 12, "FIRST", "DIODE", "VDD", "WELL", "CROSSFMID", "same as MXD"),
-    *stack("MWR", 2, "pfet_01v8_lvt", 16, 20, 8, "WELL", "WELL", "VDD", "WELL", "WELLMID",
+    *stack("MXF", 2, "pfet_01v8_lvt", 36, 10, 12, "FIRST", "DIODE", "VDD", "WELL", "CROSSFMID", "same as MXD"),
+    *stack("MWR", 2, "pfet_01v8_lvt", 24, 10, 8, "WELL", "WELL", "VDD", "WELL", "WELLMID",
            "replica DTMOS diode, 8 fingers at 2.5 nA: WELL sits 5 to 25 mV above the load drains"),
     *stack("MWS", 4, "nfet_01v8_lvt", 2, 4, 1, "WELL", "VBN", "VSS", "VSS", "WELLSINK",
            "four VBN units in series, 2.5 nA"),
+    well("DNWC", "model__parasitic__diode_ps2dn", "VSS", "WELL", 12000, 460,
+         "n-well of the load, M2D and M2F, about 1.5 times their 8320 um2 of gate, ps2dn for ps2nw"),
 
-    # hysteresis
-    fet("MHF", "nfet_01v8_lvt", 0.42, 4, 1, "FIRST", "STATEB", "STEER", "VSS", "OUT low: the sink holds FIRST low"),
-    fet("MHD", "nfet_01v8_lvt", 0.42, 4, 1, "DIODE", "STATE", "STEER", "VSS",
-        "OUT high: the sink pulls DIODE, so FIRST stays high"),
-    *stack("MHS", 5, "nfet_01v8_lvt", 0.5, 20, 1, "STEER", "VBN", "VSS", "VSS", "STEER",
-           "sink: five 0.5/20 in series, 1/100 of the VBN unit, about 0.1 nA"),
+    # decision stage
+    # M2D and M2F copy the first stage's load currents into a latch of nfet diodes (MDD, MDF) with a
+    # cross-coupled pair (MCD, MCF) of 11 against 10 unit fingers beside them. It flips where its input
+    # currents differ by beta = 1.1, which sets the hysteresis.
+    *stack("M2D", 4, "pfet_01v8_lvt", 30, 10, 10, "LATCHD", "DIODE", "VDD", "WELL", "MIRRORHIGH",
+           "10 load fingers 3/10, four in series: 5/16 of the diode current, 1200 um2 for matching"),
+    *stack("M2F", 4, "pfet_01v8_lvt", 30, 10, 10, "LATCHF", "FIRST", "VDD", "WELL", "SECONDHIGH", "same as M2D"),
+    fet("MDD", "nfet_01v8_lvt", 20, 8, 10, "LATCHD", "LATCHD", "VSS", "VSS",
+        "latch diode, ten unit fingers 2/8"),
+    fet("MDF", "nfet_01v8_lvt", 20, 8, 10, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
+    fet("MCD", "nfet_01v8_lvt", 22, 8, 11, "LATCHD", "LATCHF", "VSS", "VSS",
+        "cross-coupled, eleven unit fingers: beta = 1.1 gives 1.5 mV of hysteresis at tt"),
+    fet("MCF", "nfet_01v8_lvt", 22, 8, 11, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
 
-    # second stage
-    *stack("M2D", 4, "pfet_01v8_lvt", 20, 20, 10, "MIRROR", "DIODE", "VDD", "WELL", "MIRRORHIGH",
-           "10 load fingers 20/20, four in series: 5/16 of the diode current, 1600 um2 for matching"),
-    *stack("M2F", 4, "pfet_01v8_lvt", 20, 20, 10, "SECOND", "FIRST", "VDD", "WELL", "SECONDHIGH",
-           "same as M2D: SECOND switches where FIRST crosses DIODE"),
-    *stack("MN2D", 4, "nfet_01v8_lvt", 8, 20, 1, "MIRROR", "MIRROR", "VSS", "VSS", "MIRRORLOW",
-           "mirror, four 8/20 in series each side, 640 um2 for matching"),
-    *stack("MN2F", 4, "nfet_01v8_lvt", 8, 20, 1, "SECOND", "MIRROR", "VSS", "VSS", "SECONDLOW", "same as MN2D"),
+    # read-out
+    # Only the high side of the latch conducts, so SECOND swings to a rail with either state.
+    fet("MRD", "nfet_01v8_lvt", 2, 8, 1, "SECOND", "LATCHD", "VSS", "VSS",
+        "one latch unit: pulls SECOND low when the DIODE side wins"),
+    fet("MRF", "nfet_01v8_lvt", 2, 8, 1, "READ", "LATCHF", "VSS", "VSS", "same as MRD, into the pfet mirror"),
+    fet("MRP", "pfet_01v8_lvt", 2, 8, 1, "READ", "READ", "VDD", "VDD", "mirror diode"),
+    fet("MRS", "pfet_01v8_lvt", 2, 8, 1, "SECOND", "READ", "VDD", "VDD", "pulls SECOND high when the FIRST side wins"),
     ("CSTART", "cap_mim_m3_1", "model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X", {"c0": "VDD", "c1": "SECOND"},
      "MIM 8 x 8 um to VDD: SECOND follows the supply ramp, so OUT starts low"),
 
@@ -224,8 +241,8 @@ COMPARATOR = [
 COMPARATOR_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("SIGP", "in"), ("SIGN", "in"), ("THR", "in"),
                     ("REF", "in"), ("VBN", "in"), ("OUT", "out")]
 COMPARATOR_WIRES = [("DIODE", "5f"), ("FIRST", "5f"), ("SECOND", "3f"), ("STATE", "2f"), ("STATEB", "2f"),
-                    ("SIGTAIL", "2f"), ("THRTAIL", "2f"), ("STEER", "2f"), ("WELL", "10f"), ("MIRROR", "3f"),
-                    ("NOBIAS", "2f")]
+                    ("SIGTAIL", "2f"), ("THRTAIL", "2f"), ("WELL", "10f"), ("LATCHD", "3f"), ("LATCHF", "3f"),
+                    ("READ", "2f"), ("NOBIAS", "2f")]
 
 # AVERAGER
 # res_xhigh_po at W = 0.35 um is about 7.4 kohm per um: 10 segments of 200 um give 15 Mohm.

@@ -25,7 +25,7 @@ pd_comparator trip points, hysteresis, gain ratio, delay, supply and start-up
 .param t_thr_high_top={t_thr_high + t_half}
 .param t_thr_high_bottom={t_thr_high_top + t_half}
 .param t_step={t_thr_high_bottom + 0.3m}
-.param t_stop={t_step + 0.6m}
+.param t_stop={t_step + 1.5m}
 .csparam t_start={t_start} t_sweep={t_sweep} t_top={t_top} t_bottom={t_bottom}
 .csparam t_thr_low={t_thr_low} t_thr_low_top={t_thr_low_top} t_thr_low_bottom={t_thr_low_bottom}
 .csparam t_thr_high={t_thr_high} t_thr_high_top={t_thr_high_top} t_thr_high_bottom={t_thr_high_bottom}
@@ -68,7 +68,7 @@ Cflag0 out0 0 20f
 .control
 set num_threads=1
 save v(vdd) v(out) v(sigp) v(sign) v(thr) v(ref) i(Vvdd) v(out0)
-save v(xdut.diode) v(xdut.first) v(xdut.well) v(xdut.sigtail) v(xdut.thrtail)
+save v(xdut.diode) v(xdut.first) v(xdut.well) v(xdut.sigtail) v(xdut.thrtail) v(xdut.latchd) v(xdut.latchf)
 save @m.xdut.xmld2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmxd2.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xmlf2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmxf2.msky130_fd_pr__pfet_01v8_lvt[id]
 run
@@ -170,6 +170,19 @@ echo "tail_vds_mv = $&tail_vds_mv"
 echo "threshold_tail_vds_mv = $&threshold_tail_vds_mv"
 echo "well_above_drain_mv = $&well_above_drain_mv"
 echo "feedback_ratio = $&feedback_ratio"
+
+* DECISION STAGE
+* Shortly before the rising trip the latch holds its OUT-low state, LATCHF high. The pfet copies
+* M2D and M2F see VDD less the latch node on their drains.
+let t_before = t_up - 0.3m
+meas tran at_latch_high find v(xdut.latchf) at=$&t_before
+meas tran at_latch_low find v(xdut.latchd) at=$&t_before
+let latch_high_mv = 1e3 * at_latch_high
+let latch_low_mv = 1e3 * at_latch_low
+let decision_vsd_mv = 1e3 * (supply - at_latch_high)
+echo "latch_high_mv = $&latch_high_mv"
+echo "latch_low_mv = $&latch_low_mv"
+echo "decision_vsd_mv = $&decision_vsd_mv"
 
 * NO BIAS, FROM THE END OF THE SUPPLY RAMP
 meas tran nobias_max max v(out0) from=10u to=$&t_stop
