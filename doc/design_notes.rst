@@ -208,9 +208,10 @@ Averager
 Comparator
 ----------
 
-- A cross-coupled load set near latching gives hysteresis that load mismatch swamps. The
-  hysteresis is therefore a small current that the output steers into one side of the load, so
-  it is a current ratio that V_T mismatch does not move to first order.
+- The first comparator took its hysteresis from a small current that the output steered into
+  one side of the first stage's load, because a cross-coupled load set near latching gives
+  hysteresis that load mismatch swamps. That sink is gone: a latch with a cross-coupled load now
+  sets the hysteresis (section Decision stage).
 - The comparator trips where the two pairs' currents balance, so the ratio of its two gains sets
   how THR maps onto SIGP - SIGN. Over 20 mismatch seeds at ss 0.54 V 0 C it first scattered by
   4.7 % sigma, set by the match of the two tail currents. Tails of four times the gate area
@@ -224,7 +225,7 @@ Comparator
   dummy n-well on FIRST had balanced the reverse leakage only.
 - Fix: plain lvt diode loads (MLD, MLF) and a cross-coupled pair (MXD, MXF) at 3/4 of the
   diodes, 12 against 16 fingers, share one n-well on the node WELL with M2D and M2F. A replica
-  DTMOS diode (MWR, 2.5 nA from four VBN units) holds WELL 5 to 30 mV above the load drains, so
+  DTMOS diode (MWR, 2.5 nA from four VBN units) holds WELL near the load drains, so
   the forward junction current of the sources goes into the replica and the drain junctions
   stay reversed. The hysteresis current is a 0.1 nA nfet sink (five W/L 0.5/20 in series from
   VBN, 1/100 of the unit) that two nfet switches steer into FIRST (OUT low) or DIODE (OUT high).
@@ -241,7 +242,7 @@ Comparator
   inverter's linear region, which left 0.03 mV of hysteresis in the block bench with the common
   mode 80 mV below VDD and 0.31 mV in quadrants at sf 0.54 V 70 C. Fix: OUT is driven from
   STATEB, which follows the regenerative state, and gives 1.68 mV there.
-- The new second stage left SECOND low during the 10 us supply ramp, so FLAG read up to 47 % of
+- The second stage of that design, a pfet pair on DIODE and FIRST into an nfet mirror, left SECOND low during the 10 us supply ramp, so FLAG read up to 47 % of
   VDD at the end of the ramp (late_bias, tt 0.54 V 70 C). Fix: CSTART, an 8 x 8 um MIM cap from
   VDD to SECOND, holds OUT low through the ramp.
 - Two second-stage devices per side gave 1.34 mV of offset sigma at sf 0.54 V 0 C, where the

@@ -133,7 +133,7 @@ TESTMUX = [
     fet("MINP", "pfet_01v8_lvt", 2, 0.5, 1, "TESTB", "TEST", "VDD", "VDD",
         "TEST inverter, drives the SIG gate's p-well; L = 0.5 cuts its off current in test mode tenfold"),
     fet("MSN", "nfet_01v8_lvt", 72, 0.5, 8, "SIG", "TESTB", "Y", "SWELL",
-        "p-well on SWELL, W/L 144: 64 kohm with MSP at ss 0.54 V 0 C, 48 kohm at sf 0 C"),
+        "p-well on SWELL, W/L 144: 65 kohm with MSP at ss 0.54 V 0 C, 55 kohm at sf 0 C"),
     *series([f"MWU{i}" for i in range(24, 0, -1)], "pfet_01v8_lvt", 0.42, 20, 1, "TESTB", "TEST", "SWELL", "VDD",
             {0: "SWELL pull-up, 24 of 0.42/20 in series, about 100 Mohm at ff 70 C: "
                 "the p-well passes 0.2 nA into SIG there instead of 32 nA"},
@@ -172,9 +172,9 @@ def stack(prefix, count, model, width, length, fingers, top, gate, bottom, body,
 
 COMPARATOR = [
     # signal and threshold pairs
-    fet("MSP", "nfet_01v8_lvt", 30, 20, 1, "DIODE", "SIGP", "SIGTAIL", "VSS",
-        "W/L 1.5: splits DIODE's 0.19 V at sf 0.54 V 0 C into 4U_T for the tail and for the drain"),
-    fet("MSN", "nfet_01v8_lvt", 30, 20, 1, "FIRST", "SIGN", "SIGTAIL", "VSS", "same as MSP, 600 um2 each"),
+    fet("MSP", "nfet_01v8_lvt", 20, 20, 1, "DIODE", "SIGP", "SIGTAIL", "VSS",
+        "W/L 1: SIGTAIL halfway up DIODE's 0.15 V at sf 0.54 V 0 C, so neither pair nor tail is in triode"),
+    fet("MSN", "nfet_01v8_lvt", 20, 20, 1, "FIRST", "SIGN", "SIGTAIL", "VSS", "same as MSP, 400 um2 each"),
     *stack("MTS", 4, "nfet_01v8_lvt", 8, 4, 4, "SIGTAIL", "VBN", "VSS", "VSS", "SIGTAIL",
            "tail: 4 in series of 4 VBN unit fingers for 10 nA, 16 units because the tail ratio sets the gain ratio"),
     fet("MTR", "nfet_01v8_lvt", 400, 2, 4, "DIODE", "REF", "THRTAIL", "VSS",
@@ -183,13 +183,13 @@ COMPARATOR = [
     *stack("MTT", 4, "nfet_01v8_lvt", 8, 4, 4, "THRTAIL", "VBN", "VSS", "VSS", "THRTAIL", "same as the signal tail"),
 
     # load
-    *stack("MLD", 2, "pfet_01v8_lvt", 48, 10, 16, "DIODE", "DIODE", "VDD", "WELL", "DIODEMID",
-           "diode, two of 16 unit fingers 3/10, 960 um2: W/L 0.3 keeps DIODE 0.19 V above VSS at sf 0.54 V 0 C"),
-    *stack("MLF", 2, "pfet_01v8_lvt", 48, 10, 16, "FIRST", "FIRST", "VDD", "WELL", "FIRSTMID", "same as MLD"),
-    *stack("MXD", 2, "pfet_01v8_lvt", 36, 10, 12, "DIODE", "FIRST", "VDD", "WELL", "CROSSDMID",
+    *stack("MLD", 2, "pfet_01v8_lvt", 32, 20, 16, "DIODE", "DIODE", "VDD", "WELL", "DIODEMID",
+           "diode, two of 16 fingers 2/20: V_SD 0.35 V at ss 0.54 V 0 C, 4U_T at ff 70 C, 1280 um2"),
+    *stack("MLF", 2, "pfet_01v8_lvt", 32, 20, 16, "FIRST", "FIRST", "VDD", "WELL", "FIRSTMID", "same as MLD"),
+    *stack("MXD", 2, "pfet_01v8_lvt", 24, 20, 12, "DIODE", "FIRST", "VDD", "WELL", "CROSSDMID",
            "cross-coupled, 12 fingers: 3/4 of the diode, so the pair stays clearly below latching"),
-    *stack("MXF", 2, "pfet_01v8_lvt", 36, 10, 12, "FIRST", "DIODE", "VDD", "WELL", "CROSSFMID", "same as MXD"),
-    *stack("MWR", 2, "pfet_01v8_lvt", 24, 10, 8, "WELL", "WELL", "VDD", "WELL", "WELLMID",
+    *stack("MXF", 2, "pfet_01v8_lvt", 24, 20, 12, "FIRST", "DIODE", "VDD", "WELL", "CROSSFMID", "same as MXD"),
+    *stack("MWR", 2, "pfet_01v8_lvt", 16, 20, 8, "WELL", "WELL", "VDD", "WELL", "WELLMID",
            "replica DTMOS diode, 8 fingers at 2.5 nA: WELL sits 5 to 25 mV above the load drains"),
     *stack("MWS", 4, "nfet_01v8_lvt", 2, 4, 1, "WELL", "VBN", "VSS", "VSS", "WELLSINK",
            "four VBN units in series, 2.5 nA"),
@@ -200,23 +200,25 @@ COMPARATOR = [
     # M2D and M2F copy the first stage's load currents into a latch of nfet diodes (MDD, MDF) with a
     # cross-coupled pair (MCD, MCF) of 11 against 10 unit fingers beside them. It flips where its input
     # currents differ by beta = 1.1, which sets the hysteresis.
-    *stack("M2D", 4, "pfet_01v8_lvt", 30, 10, 10, "LATCHD", "DIODE", "VDD", "WELL", "MIRRORHIGH",
-           "10 load fingers 3/10, four in series: 5/16 of the diode current, 1200 um2 for matching"),
-    *stack("M2F", 4, "pfet_01v8_lvt", 30, 10, 10, "LATCHF", "FIRST", "VDD", "WELL", "SECONDHIGH", "same as M2D"),
-    fet("MDD", "nfet_01v8_lvt", 20, 8, 10, "LATCHD", "LATCHD", "VSS", "VSS",
-        "latch diode, ten unit fingers 2/8"),
-    fet("MDF", "nfet_01v8_lvt", 20, 8, 10, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
-    fet("MCD", "nfet_01v8_lvt", 22, 8, 11, "LATCHD", "LATCHF", "VSS", "VSS",
-        "cross-coupled, eleven unit fingers: beta = 1.1 gives 1.5 mV of hysteresis at tt"),
-    fet("MCF", "nfet_01v8_lvt", 22, 8, 11, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
+    *stack("M2D", 3, "pfet_01v8_lvt", 24, 20, 12, "LATCHD", "DIODE", "VDD", "WELL", "COPYD",
+           "12 load fingers 2/20, three in series: half the diode current, 1440 um2 for matching"),
+    *stack("M2F", 3, "pfet_01v8_lvt", 24, 20, 12, "LATCHF", "FIRST", "VDD", "WELL", "COPYF", "same as M2D"),
+    fet("MDD", "nfet_01v8_lvt", 20, 4, 10, "LATCHD", "LATCHD", "VSS", "VSS",
+        "latch diode, ten unit fingers 2/4"),
+    fet("MDF", "nfet_01v8_lvt", 20, 4, 10, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
+    fet("MCD", "nfet_01v8_lvt", 22, 4, 11, "LATCHD", "LATCHF", "VSS", "VSS",
+        "cross-coupled, eleven unit fingers: beta = 1.1 gives 1.3 mV of hysteresis at tt"),
+    fet("MCF", "nfet_01v8_lvt", 22, 4, 11, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
 
     # read-out
-    # Only the high side of the latch conducts, so SECOND swings to a rail with either state.
-    fet("MRD", "nfet_01v8_lvt", 2, 8, 1, "SECOND", "LATCHD", "VSS", "VSS",
-        "one latch unit: pulls SECOND low when the DIODE side wins"),
-    fet("MRF", "nfet_01v8_lvt", 2, 8, 1, "READ", "LATCHF", "VSS", "VSS", "same as MRD, into the pfet mirror"),
-    fet("MRP", "pfet_01v8_lvt", 2, 8, 1, "READ", "READ", "VDD", "VDD", "mirror diode"),
-    fet("MRS", "pfet_01v8_lvt", 2, 8, 1, "SECOND", "READ", "VDD", "VDD", "pulls SECOND high when the FIRST side wins"),
+    # SECOND compares a copy of FIRST's load current with a copy of LATCHD's. Only the high side of
+    # the latch conducts, so MRD wins by two to one in the DIODE state and is off in the FIRST
+    # state. A pfet mirror here failed at fs 70 C, where its output leaked more at V_SG = 0 than
+    # MRD could sink.
+    *stack("M2R", 3, "pfet_01v8_lvt", 8, 20, 4, "SECOND", "FIRST", "VDD", "WELL", "COPYR",
+           "four load fingers 2/20, three in series: 1/6 of FIRST's diode current"),
+    fet("MRD", "nfet_01v8_lvt", 16, 4, 8, "SECOND", "LATCHD", "VSS", "VSS",
+        "eight latch units: 0.8 of LATCHD's current pulls SECOND low when the DIODE side wins"),
     ("CSTART", "cap_mim_m3_1", "model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X", {"c0": "VDD", "c1": "SECOND"},
      "MIM 8 x 8 um to VDD: SECOND follows the supply ramp, so OUT starts low"),
 
@@ -231,8 +233,8 @@ COMPARATOR = [
     fet("MINN", "nfet_01v8_lvt", 2, 1, 1, "OUT", "STATEB", "VSS", "VSS", "strong, so OUT stays low while the supply ramps"),
 
     # bias-present detector
-    *stack("MBU", 8, "pfet_01v8_lvt", 0.42, 20, 1, "NOBIAS", "VSS", "VDD", "VDD", "NOBIASHIGH",
-           "pull-up, eight 0.42/20 in series: at most 8 nA at ff 0.66 V 70 C"),
+    *stack("MBU", 16, "pfet_01v8_lvt", 0.42, 20, 1, "NOBIAS", "VSS", "VDD", "VDD", "NOBIASHIGH",
+           "pull-up, sixteen 0.42/20 in series: about 4 nA at ff 0.66 V 70 C"),
     fet("MBD", "nfet_01v8_lvt", 8, 4, 4, "NOBIAS", "VBN", "VSS", "VSS",
         "four VBN units: 40 nA when biased, five times the pull-up, pA without VBN"),
     fet("MBF", "nfet_01v8_lvt", 1, 0.5, 1, "STATE", "NOBIAS", "VSS", "VSS",
@@ -242,7 +244,7 @@ COMPARATOR_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("SIGP", "in"), ("SIGN",
                     ("REF", "in"), ("VBN", "in"), ("OUT", "out")]
 COMPARATOR_WIRES = [("DIODE", "5f"), ("FIRST", "5f"), ("SECOND", "3f"), ("STATE", "2f"), ("STATEB", "2f"),
                     ("SIGTAIL", "2f"), ("THRTAIL", "2f"), ("WELL", "10f"), ("LATCHD", "3f"), ("LATCHF", "3f"),
-                    ("READ", "2f"), ("NOBIAS", "2f")]
+                    ("NOBIAS", "2f")]
 
 # AVERAGER
 # res_xhigh_po at W = 0.35 um is about 7.4 kohm per um: 10 segments of 200 um give 15 Mohm.
