@@ -154,8 +154,8 @@ Test gates (R6)
   needed. At mid-rail the NMOS has V_GS = 0.27 V and a reverse body bias of 0.27 V.
 - Fix: both devices of each gate are DTMOS (body on gate, NMOS in its own p-well). With W = 72 um
   the SIG gate has 81 kohm at ss 0.54 V 0 C, 2.8 kohm at tt and 0.6 kohm at ff 0.66 V 70 C.
-- The forward-biased wells of the selected gate pass 0.2 nA into INP at tt and 22 nA at
-  ff 0.66 V 70 C. Into the 50 kohm source that is a DC shift of about 1 mV on INP, which the
+- The forward-biased wells of the selected gate passed 0.2 nA into INP at tt and 22 nA at
+  ff 0.66 V 70 C, until MSN's p-well got its own limited pull-up (section Test gate p-well). Into the 50 kohm source that is a DC shift of about 1 mV on INP, which the
   square law turns into a negligible term, and it raises the supply current only at the hot
   corner.
 
@@ -185,8 +185,8 @@ Test multiplexer with TY at a rail
   (590 kohm for 10 um), not in the nfet as assumed in the previous section.
 - The test gates' wells are now in the schematic: pd_pw2dn on both p-wells, the PDK's ps2dn on
   MSP's n-well, on the n-well of MINP and MCL and on the deep n-well. The TEST inverter draws
-  1.2 nA at ff 0.66 V 70 C beside the 32 nA that the SIG gate's forward-biased p-well passes
-  into SIG.
+  1.2 nA at ff 0.66 V 70 C beside the 32 nA that the SIG gate's forward-biased p-well then
+  passed into SIG.
 
 Averager
 --------
@@ -246,13 +246,15 @@ Comparator
   VDD at the end of the ramp (late_bias, tt 0.54 V 70 C). Fix: CSTART, an 8 x 8 um MIM cap from
   VDD to SECOND, holds OUT low through the ramp.
 - Two second-stage devices per side gave 1.34 mV of offset sigma at sf 0.54 V 0 C, where the
-  first stage gain is lowest. Four in series per side (1600 and 640 um2) give 0.66 mV. At
-  ss 0.54 V 0 C the sigma is 0.44 mV (40 samples each, ``make block BENCH=comparator_mc``).
+  first stage gain is lowest. Four in series per side (1600 and 640 um2) gave 0.66 mV. At
+  ss 0.54 V 0 C the sigma was 0.44 mV (40 samples each, ``make block BENCH=comparator_mc``).
+  Those figures predate the decision stage, whose M2D and M2F are three in series of 12
+  fingers (1440 um2), and were not repeated.
 - The budget of 4U_T on the load's V_SD is missed at fs 70 C (79 mV, 2.7U_T) and that of 2U_T on
   the signal pair's drain at sf 0.54 V 0 C (24 mV). With lvt pfet loads the spread from sf to fs
   leaves no common window. The comparator still works at both points (offset at most 0.72 mV,
   hysteresis 1.05 to 1.79 mV), and the rows that cover it are met there.
-- The comparator draws 26.2 to 31.4 nA (27.5 nA at tt) without the bias-present detector,
+- Before the decision stage, the comparator drew 26.2 to 31.4 nA (27.5 nA at tt) without the bias-present detector,
   about 2.5 nA more than before for the replica, and 26.7 to 38.9 nA with it (block bench at the
   five processes, 0.54 and 0.66 V, 0 and 70 C).
 
@@ -298,6 +300,190 @@ Hysteresis measurement
   1.778 mV, 0.027 mV apart, and at the four supply and temperature extremes of ff_hot the two
   rates are 0.025 to 0.027 mV apart (``signoff sim signoff/powerdetect.toml quadrants
   --corner ff_hot --at slow_rate=0.02,0.01``, with the core extracted).
+- The model's comparator deck swept THR at 0.2 mV/ms, ten times that rate, and its fit read
+  1.73 mV at tt against 1.47 mV from the quadrants bench. It now finds both edges of each level
+  with a 1 mV/ms sweep, holds them, and crosses each again at 0.02 mV/ms from 1.2 mV outside,
+  with steps of up to 50 us. The whole model run at tt takes about 70 s and fits 1.18 mV with the
+  decision stage (``signoff sim signoff/powerdetect.toml model --corner tt``, core extracted),
+  where the quadrants bench gives 1.56 mV.
+
+Decision stage
+--------------
+
+The first stage is unchanged in kind: two nfet pairs (SIGP, SIGN and REF, THR) into diode loads
+with a cross-coupled pair at 3/4 of them, so its gain is a current ratio. M2D and M2F copy the two
+load currents (half of the diode's) into the decision stage, a latch of nfet diodes (MDD, MDF)
+with a cross-coupled pair (MCD, MCF) beside them. The four are built from one unit finger, W/L
+2/4, ten per diode and eleven per cross-coupled device, so beta = 1.1. The latch flips where the
+two copies differ by beta, at n U_T ln(beta) between DIODE and FIRST, which sets the hysteresis.
+SECOND compares a copy of FIRST's load current (M2R, 1/6 of the diode's) with 0.8 of LATCHD's
+current (MRD). Only the high side of the latch conducts, so MRD wins by about two to one in the
+DIODE state and is off in the FIRST state, and SECOND swings to a rail either way. STATE, STATEB,
+CSTART, the output inverter and the bias-present detector are as before. The steered sink (MHS,
+MHF, MHD) is removed, so every hysteresis figure below comes from the cross-coupled load alone.
+
+.. list-table:: Comparator block bench, schematic (``make block BENCH=comparator CORNER=.. VDD=.. TEMP=..``)
+   :header-rows: 1
+
+   * - Corner
+     - Hysteresis (mV)
+     - Gain ratio
+     - Signal pair V_DS (mV)
+     - Tail V_DS (mV)
+     - Load V_SD (mV)
+     - M2D V_SD (mV)
+     - Supply, OUT low / high (nA)
+   * - tt 0.60 V 27 C
+     - 1.29
+     - 1.077
+     - 204
+     - 145
+     - 250
+     - 387
+     - 31.2 / 32.0
+   * - ss 0.54 V 0 C
+     - 1.36
+     - 1.128
+     - 129
+     - 59
+     - 352
+     - 275
+     - 28.7 / 29.6
+   * - sf 0.54 V 0 C
+     - 2.47
+     - 1.105
+     - 55
+     - 94
+     - 390
+     - 323
+     - 28.7 / 29.7
+   * - ff 0.66 V 70 C
+     - 0.94
+     - 1.064
+     - 293
+     - 247
+     - 120
+     - 524
+     - 35.0 / 35.8
+   * - fs 0.54 V 70 C
+     - 2.35
+     - 1.080
+     - 351
+     - 109
+     - 79
+     - 350
+     - 35.1 / 36.1
+
+- The gain ratio (THR against SIGP - SIGN) rose from 1.01 to 1.08 because the signal pair, now
+  W/L 1, sits less deep in weak inversion than the threshold pair. The midpoint of the loop moves
+  with it (0.31 mV at tt for THR - REF = 4 mV), which the THR setting absorbs.
+- The latch starts in its OUT-low state. Through the supply ramp both latch nodes sit at VSS with
+  M2D and M2F off, CSTART holds SECOND at VDD, so STATEB is high and OUT low, and without bias MBF
+  holds STATE low. Once the tails carry current, THR - VCM of 4 mV against a smaller averaged
+  signal puts more current into the FIRST side, so LATCHF rises and SECOND stays high. The block
+  bench's startup_low is 1 at every corner run.
+- WELL sits 7.4 mV above DIODE at tt (block bench, well_above_drain_mv). Its n-well, which holds
+  the load, MWR, M2D, M2F and M2R, now has its ps2dn junction to the substrate in the schematic
+  (DNWC, 12000 um2).
+- In the whole detector the quadrants bench gives 0.96 to 1.40 mV of hysteresis at ff_hot and its
+  four supply and temperature extremes, with test_sign 4 (``signoff sim signoff/powerdetect.toml
+  quadrants --corner ff_hot``, core extracted). Over the five corners and their extremes the quadrants bench gives 0.96 to 2.82 mV, the largest at sf 0.54 V 0 C, and test_sign 4 everywhere (same command at each corner). The model bench at tt fits 1.18 mV and
+  trips 0.20 dB from the transistors (``signoff sim signoff/powerdetect.toml model --corner tt``,
+  core extracted).
+
+Decision stage failures
+-----------------------
+
+- With a 12 against 10 finger latch (beta = 1.2) the hysteresis was 2.92 mV at tt (block bench),
+  against 1.2 to 2.0 mV expected from 2 n U_T ln(beta) / A1 with A1 = 7. THR drives one of the two
+  pairs, which carries half of the first stage's current, so it reaches DIODE - FIRST with about
+  half of A1. Fix: beta = 1.1, 11 against 10 fingers.
+- At sf 0.54 V 0 C the block bench's sweep never tripped. DIODE sat at 152 mV and SIGTAIL at
+  126 mV, so the signal pair ran in triode with 26 mV on its drain, the first stage's gain fell
+  below 1 and the latch never saw its n U_T ln(beta). The old second stage, a current comparator
+  with no threshold of its own, had hidden this.
+- Load units of 3/10 instead of 2/20 (three times the W/L) raised DIODE there, but took the load's
+  V_SD at fs 0.54 V 70 C to about 40 mV, and the comparator stopped tripping at all within
+  +-12 mV (block bench). The landed load stays. Fix: the signal pair is W/L 1 (20/20) instead of
+  5, which lowers SIGTAIL by about 50 mV. At sf 0.54 V 0 C the pair now keeps 55 mV (2.3 U_T) and
+  the tail 94 mV (table above). The 4U_T budget on the pairs' drains is met at ff 0.66 V 70 C
+  and missed at sf 0.54 V 0 C, where DIODE's 0.15 V must hold the pair and the tail together. The
+  load's V_SD at fs 70 C stays at 79 mV (2.7 U_T), as before.
+- The first read-out of the latch was an nfet unit on each side, one through a pfet mirror
+  (W/L 8/4) into SECOND. At fs 0.54 V 70 C the mirror's output, at V_SG = 0 with its diode cut
+  off, leaked more than the nfet could sink, so OUT never rose although the latch flipped
+  (LATCHD 210 mV, LATCHF 22 mV with THR - REF at -10 mV). Fix: the read-out described above, whose
+  pfet M2R runs on FIRST's real diode voltage.
+- With latch units of 2/8 and a read-out of one unit, the latch and SECOND took about 0.7 ms to
+  settle at ss 0.54 V 0 C, and FLAG fell only 1.75 ms after the input stepped back to 20 mV peak.
+  In one of two identical response runs FLAG was still high in the release window, 100 % of VDD
+  at ss 0.54 V and 0.66 V 0 C (``signoff sim signoff/powerdetect.toml response --corner ss_cold``,
+  flag_release). The slow edge also made the quadrants bench overshoot its 0.8 mV window: 2.48 mV
+  of hysteresis at ff_hot against 1.50 mV in the block bench. Fix: units of 2/4 (half the gate
+  area), M2D and M2F at half the diode current instead of 5/16, and the read-out above.
+  The response bench then meets every row at ss_cold, with FLAG 0.04 % of VDD in the release
+  window and a rise of 1.14 ms at ss 0.54 V 0 C (same command).
+
+Supply ripple
+-------------
+
+- With 10 mV peak at 100 kHz on VDD at ff 0.66 V 70 C, FLAG of the landed comparator rose three
+  times on a step from 20 to 60 mV peak, and once at 1 kHz (``signoff sim
+  signoff/powerdetect.toml ripple --corner ff_hot``, core extracted, rest schematic). Near the
+  trip SECOND moved slowly on the 0.1 nA steered current, and the ripple on the STATE inverter's
+  supply moved its switching point back and forth across SECOND.
+- The ripple bench steps the amplitude from 20 mV peak to step_peak, with the fixture's ripple (a
+  sine source in series with the supply, 0 by default) and counts rising FLAG edges. The latch
+  rejects the ripple on DIODE and FIRST as common mode, and SECOND swings rail to rail.
+  FLAG now rises once with 10 mV at 1 kHz and at 100 kHz at all five corners, on the steps to 60
+  and to 80 mV peak (``signoff sim signoff/powerdetect.toml ripple --corner C``, core
+  extracted).
+- The trip at ss_cold and fs_hot lies above 60 mV, so the 60 mV step gives no edge there and the
+  row also steps to 80 mV, where FLAG rises once at both corners. The row holds the count to at
+  most one, and a FLAG that never rises is left to the trip and response rows.
+
+Test gate p-well
+----------------
+
+- The SIG gate's nfet MSN had its p-well on TESTB, at VDD in normal mode, which forward-biased it
+  into SIG and Y by VDD - VCM: 32.2 nA into SIG at ff 0.66 V 70 C (``make block BENCH=testmux
+  CORNER=ff VDD=0.66 TEMP=70``, sig_well_current_na), 33.4 nA from the supply.
+- A pull-up of two pfets with their gates on TESTB (V_SG = 0) let 1.1 nA flow the other way at
+  ff 70 C, but raised R_on to 102 kohm at sf 0.54 V 0 C. Its leakage falls with temperature
+  faster than the junction's, so the well sank towards SIG when cold.
+- Fix: MSN's p-well is its own node SWELL, pulled up from TESTB by 24 pfets of W/L 0.42/20 in
+  series with their gates on TEST (about 100 Mohm at ff 70 C) and emptied in test mode by MWD.
+  The p-well passes 0.16 nA into SIG at ff 0.66 V 70 C and 0.19 nA at fs 0.66 V 70 C, and R_on
+  is 65.1 kohm at ss 0.54 V 0 C and 54.6 kohm at sf 0.54 V 0 C (same bench). Cold, the junction
+  draws pA and the well stays near VDD.
+
+Supply current of the comparator and test multiplexer
+-----------------------------------------------------
+
+- The bias-present pull-up MBU is 16 devices in series instead of 8, which roughly halves its 6.6
+  to 7.5 nA at ff and fs 0.66 V 70 C.
+- SECOND swings to a rail in both states, so the output inverter carries no crowbar current with
+  FLAG high. The comparator draws within 1 nA of the same current with OUT low and high.
+
+.. list-table:: Supply current at 0.66 V 70 C, block benches, schematic
+   :header-rows: 1
+
+   * - Block
+     - ff, OUT low / high (nA)
+     - fs, OUT low / high (nA)
+   * - pd_comparator
+     - 35.0 / 35.8
+     - 37.3 / 38.2
+   * - pd_testmux, normal mode
+     - 1.41 (32.2 before)
+     - 1.42
+
+- The comparator exceeds its 30 nA budget at the hot corners by 5 to 8 nA. Most of the rise over
+  the landed comparator (28.9 nA at tt) is M2D and M2F at half the diode current and M2R.
+- The whole detector draws 0.113 uW at ff 0.66 V 70 C and 0.174 uW at fs 0.66 V 70 C, FLAG low
+  being the larger (``signoff sim signoff/powerdetect.toml response --corner ff_hot`` and
+  ``fs_hot``, core extracted). The excess over 0.1 uW is the core's output branches, which the
+  core's redesign addresses.
 
 Mismatch at ss 0.54 V 0 C
 ------------------------
