@@ -194,31 +194,31 @@ COMPARATOR = [
     *stack("MWS", 4, "nfet_01v8_lvt", 2, 4, 1, "WELL", "VBN", "VSS", "VSS", "WELLSINK",
            "four VBN units in series, 2.5 nA"),
     well("DNWC", "model__parasitic__diode_ps2dn", "VSS", "WELL", 12000, 460,
-         "n-well of the load, M2D and M2F, about 1.5 times their 8320 um2 of gate, ps2dn for ps2nw"),
+         "n-well of the load, MWR, M2D, M2F and M2R, about 1.5 times their 7920 um2 of gate, ps2dn for ps2nw"),
 
     # decision stage
     # M2D and M2F copy the first stage's load currents into a latch of nfet diodes (MDD, MDF) with a
-    # cross-coupled pair (MCD, MCF) of 11 against 10 unit fingers beside them. It flips where its input
-    # currents differ by beta = 1.1, which sets the hysteresis.
-    *stack("M2D", 3, "pfet_01v8_lvt", 24, 20, 12, "LATCHD", "DIODE", "VDD", "WELL", "COPYD",
-           "12 load fingers 2/20, three in series: half the diode current, 1440 um2 for matching"),
-    *stack("M2F", 3, "pfet_01v8_lvt", 24, 20, 12, "LATCHF", "FIRST", "VDD", "WELL", "COPYF", "same as M2D"),
-    fet("MDD", "nfet_01v8_lvt", 20, 4, 10, "LATCHD", "LATCHD", "VSS", "VSS",
-        "latch diode, ten unit fingers 2/4"),
-    fet("MDF", "nfet_01v8_lvt", 20, 4, 10, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
-    fet("MCD", "nfet_01v8_lvt", 22, 4, 11, "LATCHD", "LATCHF", "VSS", "VSS",
-        "cross-coupled, eleven unit fingers: beta = 1.1 gives 1.3 mV of hysteresis at tt"),
-    fet("MCF", "nfet_01v8_lvt", 22, 4, 11, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
+    # cross-coupled pair (MCD, MCF) of 15 against 14 unit fingers beside them. It flips where its input
+    # currents differ by beta = 15/14, which sets the hysteresis.
+    *stack("M2D", 2, "pfet_01v8_lvt", 32, 20, 16, "LATCHD", "DIODE", "VDD", "WELL", "COPYD",
+           "a copy of the diode, two of 16 fingers 2/20: its current keeps the latch quick"),
+    *stack("M2F", 2, "pfet_01v8_lvt", 32, 20, 16, "LATCHF", "FIRST", "VDD", "WELL", "COPYF", "same as M2D"),
+    fet("MDD", "nfet_01v8_lvt", 42, 8, 14, "LATCHD", "LATCHD", "VSS", "VSS",
+        "latch diode, fourteen unit fingers 3/8: 336 um2 keeps the hysteresis within 15 % sigma"),
+    fet("MDF", "nfet_01v8_lvt", 42, 8, 14, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
+    fet("MCD", "nfet_01v8_lvt", 45, 8, 15, "LATCHD", "LATCHF", "VSS", "VSS",
+        "cross-coupled, fifteen unit fingers: beta = 15/14"),
+    fet("MCF", "nfet_01v8_lvt", 45, 8, 15, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
 
     # read-out
     # SECOND compares a copy of FIRST's load current with a copy of LATCHD's. Only the high side of
     # the latch conducts, so MRD wins by two to one in the DIODE state and is off in the FIRST
     # state. A pfet mirror here failed at fs 70 C, where its output leaked more at V_SG = 0 than
     # MRD could sink.
-    *stack("M2R", 3, "pfet_01v8_lvt", 8, 20, 4, "SECOND", "FIRST", "VDD", "WELL", "COPYR",
-           "four load fingers 2/20, three in series: 1/6 of FIRST's diode current"),
-    fet("MRD", "nfet_01v8_lvt", 16, 4, 8, "SECOND", "LATCHD", "VSS", "VSS",
-        "eight latch units: 0.8 of LATCHD's current pulls SECOND low when the DIODE side wins"),
+    *stack("M2R", 3, "pfet_01v8_lvt", 4, 20, 2, "SECOND", "FIRST", "VDD", "WELL", "COPYR",
+           "two load fingers 2/20, three in series: 1/12 of FIRST's diode current"),
+    fet("MRD", "nfet_01v8_lvt", 9, 8, 3, "SECOND", "LATCHD", "VSS", "VSS",
+        "three latch units: 0.2 of LATCHD's current pulls SECOND low when the DIODE side wins"),
     ("CSTART", "cap_mim_m3_1", "model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X", {"c0": "VDD", "c1": "SECOND"},
      "MIM 8 x 8 um to VDD: SECOND follows the supply ramp, so OUT starts low"),
 
