@@ -311,16 +311,17 @@ Decision stage
 --------------
 
 The first stage is unchanged in kind: two nfet pairs (SIGP, SIGN and REF, THR) into diode loads
-with a cross-coupled pair at 3/4 of them, so its gain is a current ratio. M2D and M2F copy the two
-load currents (half of the diode's) into the decision stage, a latch of nfet diodes (MDD, MDF)
-with a cross-coupled pair (MCD, MCF) beside them. The four are built from one unit finger, W/L
-2/4, ten per diode and eleven per cross-coupled device, so beta = 1.1. The latch flips where the
-two copies differ by beta, at n U_T ln(beta) between DIODE and FIRST, which sets the hysteresis.
-SECOND compares a copy of FIRST's load current (M2R, 1/6 of the diode's) with 0.8 of LATCHD's
-current (MRD). Only the high side of the latch conducts, so MRD wins by about two to one in the
-DIODE state and is off in the FIRST state, and SECOND swings to a rail either way. STATE, STATEB,
-CSTART, the output inverter and the bias-present detector are as before. The steered sink (MHS,
-MHF, MHD) is removed, so every hysteresis figure below comes from the cross-coupled load alone.
+with a cross-coupled pair at 3/4 of them, so its gain is a current ratio. M2D and M2F, each a copy
+of the load diode, carry the two load currents into the decision stage, a latch of nfet diodes
+(MDD, MDF) with a cross-coupled pair (MCD, MCF) beside them. The four are built from one unit
+finger, W/L 3/8, fourteen per diode and fifteen per cross-coupled device, so beta = 15/14. The
+latch flips where the two copies differ by beta, at n U_T ln(beta) between DIODE and FIRST, which
+sets the hysteresis. SECOND compares a copy of FIRST's load current (M2R, 1/12 of the diode's)
+with 3/14 of LATCHD's current (MRD). Only the high side of the latch conducts, so MRD wins by
+about 2.5 to one in the DIODE state and is off in the FIRST state, and SECOND swings to a rail
+either way. STATE, STATEB, CSTART, the output inverter and the bias-present detector are as
+before. The steered sink (MHS, MHF, MHD) is removed, so every hysteresis figure below comes from
+the cross-coupled load alone.
 
 .. list-table:: Comparator block bench, schematic (``make block BENCH=comparator CORNER=.. VDD=.. TEMP=..``)
    :header-rows: 1
@@ -330,66 +331,21 @@ MHF, MHD) is removed, so every hysteresis figure below comes from the cross-coup
      - Gain ratio
      - Signal pair V_DS (mV)
      - Tail V_DS (mV)
-     - Load V_SD (mV)
-     - M2D V_SD (mV)
      - Supply, OUT low / high (nA)
-   * - tt 0.60 V 27 C
-     - 1.29
-     - 1.077
-     - 204
-     - 145
-     - 250
-     - 387
-     - 31.2 / 32.0
-   * - ss 0.54 V 0 C
-     - 1.36
-     - 1.128
-     - 129
-     - 59
-     - 352
-     - 275
-     - 28.7 / 29.6
-   * - sf 0.54 V 0 C
-     - 2.47
-     - 1.105
-     - 55
-     - 94
-     - 390
-     - 323
-     - 28.7 / 29.7
-   * - ff 0.66 V 70 C
-     - 0.94
-     - 1.064
-     - 293
-     - 247
-     - 120
-     - 524
-     - 35.0 / 35.8
-   * - fs 0.54 V 70 C
-     - 2.35
-     - 1.080
-     - 351
-     - 109
-     - 79
-     - 350
-     - 35.1 / 36.1
+BLOCK_ROWS
 
-- The gain ratio (THR against SIGP - SIGN) rose from 1.01 to 1.08 because the signal pair, now
-  W/L 1, sits less deep in weak inversion than the threshold pair. The midpoint of the loop moves
-  with it (0.31 mV at tt for THR - REF = 4 mV), which the THR setting absorbs.
+- The gain ratio (THR against SIGP - SIGN) rose from 1.01 to 1.06 to 1.13 because the signal pair,
+  now W/L 1, sits less deep in weak inversion than the threshold pair. The midpoint of the loop
+  moves with it, by 0.3 mV at tt for THR - REF = 4 mV, which the THR setting absorbs.
 - The latch starts in its OUT-low state. Through the supply ramp both latch nodes sit at VSS with
   M2D and M2F off, CSTART holds SECOND at VDD, so STATEB is high and OUT low, and without bias MBF
   holds STATE low. Once the tails carry current, THR - VCM of 4 mV against a smaller averaged
   signal puts more current into the FIRST side, so LATCHF rises and SECOND stays high. The block
   bench's startup_low is 1 at every corner run.
-- WELL sits 7.4 mV above DIODE at tt (block bench, well_above_drain_mv). Its n-well, which holds
-  the load, MWR, M2D, M2F and M2R, now has its ps2dn junction to the substrate in the schematic
+- WELL sits 3 to 7 mV above DIODE (block bench, well_above_drain_mv). Its n-well, which holds the
+  load, MWR, M2D, M2F and M2R, now has its ps2dn junction to the substrate in the schematic
   (DNWC, 12000 um2).
-- In the whole detector the quadrants bench gives 0.96 to 1.40 mV of hysteresis at ff_hot and its
-  four supply and temperature extremes, with test_sign 4 (``signoff sim signoff/powerdetect.toml
-  quadrants --corner ff_hot``, core extracted). Over the five corners and their extremes the quadrants bench gives 0.96 to 2.82 mV, the largest at sf 0.54 V 0 C, and test_sign 4 everywhere (same command at each corner). The model bench at tt fits 1.18 mV and
-  trips 0.20 dB from the transistors (``signoff sim signoff/powerdetect.toml model --corner tt``,
-  core extracted).
+WHOLE_ROWS
 
 Decision stage failures
 -----------------------
@@ -397,7 +353,7 @@ Decision stage failures
 - With a 12 against 10 finger latch (beta = 1.2) the hysteresis was 2.92 mV at tt (block bench),
   against 1.2 to 2.0 mV expected from 2 n U_T ln(beta) / A1 with A1 = 7. THR drives one of the two
   pairs, which carries half of the first stage's current, so it reaches DIODE - FIRST with about
-  half of A1. Fix: beta = 1.1, 11 against 10 fingers.
+  half of A1. Next try: beta = 1.1, 11 against 10 fingers, 1.37 mV at tt.
 - At sf 0.54 V 0 C the block bench's sweep never tripped. DIODE sat at 152 mV and SIGTAIL at
   126 mV, so the signal pair ran in triode with 26 mV on its drain, the first stage's gain fell
   below 1 and the latch never saw its n U_T ln(beta). The old second stage, a current comparator
@@ -405,7 +361,7 @@ Decision stage failures
 - Load units of 3/10 instead of 2/20 (three times the W/L) raised DIODE there, but took the load's
   V_SD at fs 0.54 V 70 C to about 40 mV, and the comparator stopped tripping at all within
   +-12 mV (block bench). The landed load stays. Fix: the signal pair is W/L 1 (20/20) instead of
-  5, which lowers SIGTAIL by about 50 mV. At sf 0.54 V 0 C the pair now keeps 55 mV (2.3 U_T) and
+  5, which lowers SIGTAIL by about 50 mV. At sf 0.54 V 0 C the pair now keeps 56 mV (2.4 U_T) and
   the tail 94 mV (table above). The 4U_T budget on the pairs' drains is met at ff 0.66 V 70 C
   and missed at sf 0.54 V 0 C, where DIODE's 0.15 V must hold the pair and the tail together. The
   load's V_SD at fs 70 C stays at 79 mV (2.7 U_T), as before.
@@ -414,15 +370,22 @@ Decision stage failures
   off, leaked more than the nfet could sink, so OUT never rose although the latch flipped
   (LATCHD 210 mV, LATCHF 22 mV with THR - REF at -10 mV). Fix: the read-out described above, whose
   pfet M2R runs on FIRST's real diode voltage.
-- With latch units of 2/8 and a read-out of one unit, the latch and SECOND took about 0.7 ms to
-  settle at ss 0.54 V 0 C, and FLAG fell only 1.75 ms after the input stepped back to 20 mV peak.
-  In one of two identical response runs FLAG was still high in the release window, 100 % of VDD
-  at ss 0.54 V and 0.66 V 0 C (``signoff sim signoff/powerdetect.toml response --corner ss_cold``,
-  flag_release). The slow edge also made the quadrants bench overshoot its 0.8 mV window: 2.48 mV
-  of hysteresis at ff_hot against 1.50 mV in the block bench. Fix: units of 2/4 (half the gate
-  area), M2D and M2F at half the diode current instead of 5/16, and the read-out above.
-  The response bench then meets every row at ss_cold, with FLAG 0.04 % of VDD in the release
-  window and a rise of 1.14 ms at ss 0.54 V 0 C (same command).
+- With latch units of 2/8, M2D and M2F at 5/16 of the diode and a read-out of one unit, the
+  latch and SECOND took about 0.7 ms to settle at ss 0.54 V 0 C, and FLAG fell only 1.75 ms after
+  the input stepped back to 20 mV peak. In one of two identical response runs FLAG was still high
+  in the release window, 100 % of VDD at ss 0.54 V and 0.66 V 0 C (``signoff sim
+  signoff/powerdetect.toml response --corner ss_cold``, flag_release). The slow edge also made the
+  quadrants bench overshoot its 0.8 mV window: 2.48 mV of hysteresis at ff_hot against 1.50 mV in
+  the block bench. Units of 2/4, M2D and M2F at half the diode current and the read-out above
+  fixed both (release 0.04 % of VDD at ss 0.54 V 0 C, quadrants 0.96 to 1.40 mV at ff_hot).
+- That latch, 22 against 20 um of 2/4 units, left a wide hysteresis spread over mismatch. The
+  first nine samples of ``signoff sim signoff/powerdetect.toml dc_trip --corner ss_cold --samples
+  40`` gave 1.76 to 3.20 mV, two of them above the 3 mV of hysteresis_mismatch_max. Units of 4/8
+  with M2D and M2F at the full diode current narrowed it to 2.44 to 3.07 mV over 18 samples, but
+  the level stayed high: in the detector at ss 0.54 V 0 C the averaged common mode sits 188 mV
+  below VDD, not 150 mV as in the block bench, so the W/L 1 signal pair leaves its tail about
+  20 mV and loses gain. Fix: beta = 15/14 on units of 3/8, which scales every hysteresis figure
+  by about 0.6 to 0.7. MC_AFTER
 
 Supply ripple
 -------------
