@@ -203,12 +203,12 @@ COMPARATOR = [
     *stack("M2D", 2, "pfet_01v8_lvt", 32, 20, 16, "LATCHD", "DIODE", "VDD", "WELL", "COPYD",
            "a copy of the diode, two of 16 fingers 2/20: its current keeps the latch quick"),
     *stack("M2F", 2, "pfet_01v8_lvt", 32, 20, 16, "LATCHF", "FIRST", "VDD", "WELL", "COPYF", "same as M2D"),
-    fet("MDD", "nfet_01v8_lvt", 42, 8, 14, "LATCHD", "LATCHD", "VSS", "VSS",
-        "latch diode, fourteen unit fingers 3/8: 336 um2 keeps the hysteresis within 15 % sigma"),
-    fet("MDF", "nfet_01v8_lvt", 42, 8, 14, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
-    fet("MCD", "nfet_01v8_lvt", 45, 8, 15, "LATCHD", "LATCHF", "VSS", "VSS",
+    fet("MDD", "nfet_01v8_lvt", 42, 4, 14, "LATCHD", "LATCHD", "VSS", "VSS",
+        "latch diode, fourteen unit fingers 3/4: 168 um2, small enough for the latch to settle in 0.5 ms"),
+    fet("MDF", "nfet_01v8_lvt", 42, 4, 14, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
+    fet("MCD", "nfet_01v8_lvt", 45, 4, 15, "LATCHD", "LATCHF", "VSS", "VSS",
         "cross-coupled, fifteen unit fingers: beta = 15/14"),
-    fet("MCF", "nfet_01v8_lvt", 45, 8, 15, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
+    fet("MCF", "nfet_01v8_lvt", 45, 4, 15, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
 
     # read-out
     # SECOND compares a copy of FIRST's load current with a copy of LATCHD's. Only the high side of
@@ -217,7 +217,7 @@ COMPARATOR = [
     # MRD could sink.
     *stack("M2R", 3, "pfet_01v8_lvt", 4, 20, 2, "SECOND", "FIRST", "VDD", "WELL", "COPYR",
            "two load fingers 2/20, three in series: 1/12 of FIRST's diode current"),
-    fet("MRD", "nfet_01v8_lvt", 9, 8, 3, "SECOND", "LATCHD", "VSS", "VSS",
+    fet("MRD", "nfet_01v8_lvt", 9, 4, 3, "SECOND", "LATCHD", "VSS", "VSS",
         "three latch units: 0.2 of LATCHD's current pulls SECOND low when the DIODE side wins"),
     ("CSTART", "cap_mim_m3_1", "model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X", {"c0": "VDD", "c1": "SECOND"},
      "MIM 8 x 8 um to VDD: SECOND follows the supply ramp, so OUT starts low"),
