@@ -314,7 +314,7 @@ The first stage is unchanged in kind: two nfet pairs (SIGP, SIGN and REF, THR) i
 with a cross-coupled pair at 3/4 of them, so its gain is a current ratio. M2D and M2F, each a copy
 of the load diode, carry the two load currents into the decision stage, a latch of nfet diodes
 (MDD, MDF) with a cross-coupled pair (MCD, MCF) beside them. The four are built from one unit
-finger, W/L 3/8, fourteen per diode and fifteen per cross-coupled device, so beta = 15/14. The
+finger, W/L 3/4, fourteen per diode and fifteen per cross-coupled device, so beta = 15/14. The
 latch flips where the two copies differ by beta, at n U_T ln(beta) between DIODE and FIRST, which
 sets the hysteresis. SECOND compares a copy of FIRST's load current (M2R, 1/12 of the diode's)
 with 3/14 of LATCHD's current (MRD). Only the high side of the latch conducts, so MRD wins by
@@ -384,8 +384,24 @@ Decision stage failures
   with M2D and M2F at the full diode current narrowed it to 2.44 to 3.07 mV over 18 samples, but
   the level stayed high: in the detector at ss 0.54 V 0 C the averaged common mode sits 188 mV
   below VDD, not 150 mV as in the block bench, so the W/L 1 signal pair leaves its tail about
-  20 mV and loses gain. Fix: beta = 15/14 on units of 3/8, which scales every hysteresis figure
-  by about 0.6 to 0.7. MC_AFTER
+  20 mV and loses gain. Next try: beta = 15/14 on units of 3/8, which scaled every hysteresis
+  figure by about 0.6 to 0.7. Over 40 samples (same command, core extracted) every DC trip lay
+  in the window (32.6 to 55.0 mV for the positive input, 36.6 to 59.6 mV for the negative), FLAG
+  was released after each, and the hysteresis spanned 1.87 to 2.79 mV. With VCM 10 mV off
+  mid-supply both trips stayed in the window (41.6 to 48.3 mV).
+- That latch, with 730 um2 of gate on each node, was slow. The quadrants bench finds each trip
+  with a 1 mV/ms sweep and crosses it again from 0.8 mV outside, and the fast sweep's lag now
+  exceeded 0.8 mV, so each slow crossing began past the trip and read the comparator's delay.
+  It gave 3.01 mV at sf 0.54 V 0 C and 1.28 to 1.69 mV at ff_hot, against 1.67 and 0.79 mV in the
+  block bench (``signoff sim signoff/powerdetect.toml quadrants --corner sf_hot`` and
+  ``ff_hot``). Fix: units of 3/4, half the gate area. The quadrants bench then reads 0.58 to
+  1.99 mV at sf_hot and its extremes and 0.55 to 1.03 mV at ff_hot and its extremes (same
+  commands). Over 40 mismatch samples at ss 0.54 V 0 C every DC trip lies in the window (31.9 to
+  54.4 mV for the positive input, 35.9 to 59.1 mV for the negative), FLAG is released after
+  each, and the hysteresis spans 1.35 to 2.52 mV (``signoff sim signoff/powerdetect.toml dc_trip
+  --corner ss_cold --samples 40``, core extracted). With VCM 10 mV off mid-supply both trips stay
+  in the window (40.9 to 47.5 mV). The mismatch row at sf 0.54 V 0 C (trip_release_mismatch_sf)
+  was not rerun on the final latch.
 
 Supply ripple
 -------------
@@ -438,7 +454,7 @@ Supply current of the comparator and test multiplexer
      - 35.0 / 35.8
      - 37.3 / 38.2
    * - pd_testmux, normal mode
-     - 1.41 (32.2 before)
+     - 1.41 (33.4 before)
      - 1.42
 
 - The comparator exceeds its 30 nA budget at the hot corners by 5 to 8 nA. Most of the rise over
