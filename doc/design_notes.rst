@@ -303,9 +303,9 @@ Hysteresis measurement
 - The model's comparator deck swept THR at 0.2 mV/ms, ten times that rate, and its fit read
   1.73 mV at tt against 1.47 mV from the quadrants bench. It now finds both edges of each level
   with a 1 mV/ms sweep, holds them, and crosses each again at 0.02 mV/ms from 1.2 mV outside,
-  with steps of up to 50 us. The whole model run at tt takes about 70 s and fits 1.18 mV with the
-  decision stage (``signoff sim signoff/powerdetect.toml model --corner tt``, core extracted),
-  where the quadrants bench gives 1.56 mV.
+  with steps of up to 50 us. The whole model run at tt takes about 70 s and fitted 1.18 mV with the
+  decision stage (``signoff sim signoff/powerdetect.toml model --corner tt``, core extracted) with
+  beta = 1.1, and 0.74 mV with the final latch (same command).
 
 Decision stage
 --------------
@@ -332,7 +332,36 @@ the cross-coupled load alone.
      - Signal pair V_DS (mV)
      - Tail V_DS (mV)
      - Supply, OUT low / high (nA)
-BLOCK_ROWS
+   * - tt 0.60 V 27 C
+     - 0.81
+     - 1.077
+     - 205
+     - 145
+     - 37.0 / 37.5
+   * - ss 0.54 V 0 C
+     - 0.79
+     - 1.128
+     - 130
+     - 59
+     - 34.1 / 34.7
+   * - sf 0.54 V 0 C
+     - 1.52
+     - 1.105
+     - 56
+     - 94
+     - 34.2 / 34.7
+   * - ff 0.66 V 70 C
+     - 0.52
+     - 1.064
+     - 294
+     - 247
+     - 41.1 / 41.6
+   * - fs 0.54 V 70 C
+     - 1.36
+     - 1.080
+     - 352
+     - 109
+     - 41.9 / 42.3
 
 - The gain ratio (THR against SIGP - SIGN) rose from 1.01 to 1.06 to 1.13 because the signal pair,
   now W/L 1, sits less deep in weak inversion than the threshold pair. The midpoint of the loop
@@ -345,7 +374,10 @@ BLOCK_ROWS
 - WELL sits 3 to 7 mV above DIODE (block bench, well_above_drain_mv). Its n-well, which holds the
   load, MWR, M2D, M2F and M2R, now has its ps2dn junction to the substrate in the schematic
   (DNWC, 12000 um2).
-WHOLE_ROWS
+- The hysteresis at tt, 0.74 to 0.81 mV (model and block bench), lies below the 1 to 2 mV that
+  the budget asks at tt, while every row's 0.5 to 3 mV holds. A beta of 13/12 would move it to
+  about 1 mV at the cost of the margin at sf 0.54 V 0 C; it was not tried.
+- The whole detector's figures for this latch are in the section below on its failures.
 
 Decision stage failures
 -----------------------
@@ -451,18 +483,20 @@ Supply current of the comparator and test multiplexer
      - ff, OUT low / high (nA)
      - fs, OUT low / high (nA)
    * - pd_comparator
-     - 35.0 / 35.8
-     - 37.3 / 38.2
+     - 41.1 / 41.6
+     - 44.1 / 44.6
    * - pd_testmux, normal mode
      - 1.41 (33.4 before)
      - 1.42
 
-- The comparator exceeds its 30 nA budget at the hot corners by 5 to 8 nA. Most of the rise over
-  the landed comparator (28.9 nA at tt) is M2D and M2F at half the diode current and M2R.
-- The whole detector draws 0.113 uW at ff 0.66 V 70 C and 0.174 uW at fs 0.66 V 70 C, FLAG low
-  being the larger (``signoff sim signoff/powerdetect.toml response --corner ff_hot`` and
-  ``fs_hot``, core extracted). The excess over 0.1 uW is the core's output branches, which the
-  core's redesign addresses.
+- The comparator draws 37.0 nA at tt against 28.9 nA for the landed one, and exceeds its 30 nA
+  budget by 11 to 15 nA at the hot corners. The rise is M2D and M2F, which carry the full diode
+  current so that the latch settles fast enough (section Decision stage failures).
+- With beta = 1.1 and M2D and M2F at half the diode current, the whole detector drew 0.113 uW at
+  ff 0.66 V 70 C and 0.174 uW at fs 0.66 V 70 C, FLAG low being the larger (``signoff sim
+  signoff/powerdetect.toml response --corner ff_hot`` and ``fs_hot``, core extracted). The final
+  latch adds about 6 nA, 4 nW. The excess over 0.1 uW is the core's output branches, which the
+  core's redesign addresses. These two runs were not repeated on the final latch.
 
 Mismatch at ss 0.54 V 0 C
 ------------------------
