@@ -374,10 +374,16 @@ the cross-coupled load alone.
 - WELL sits 3 to 7 mV above DIODE (block bench, well_above_drain_mv). Its n-well, which holds the
   load, MWR, M2D, M2F and M2R, now has its ps2dn junction to the substrate in the schematic
   (DNWC, 12000 um2).
-- The hysteresis at tt, 0.74 to 0.81 mV (model and block bench), lies below the 1 to 2 mV that
-  the budget asks at tt, while every row's 0.5 to 3 mV holds. A beta of 13/12 would move it to
-  about 1 mV at the cost of the margin at sf 0.54 V 0 C; it was not tried.
-- The whole detector's figures for this latch are in the section below on its failures.
+- At tt the hysteresis is 0.74 mV in the model fit, 0.81 mV in the block bench and 1.03 mV in the
+  quadrants bench, at or below the 1 to 2 mV that the budget asks there, while every row's 0.5
+  to 3 mV holds. A beta of 13/12 would raise it by about 16 % at the cost of the margin at
+  sf 0.54 V 0 C. It was not tried.
+- In the whole detector, with the core extracted (``signoff sim signoff/powerdetect.toml BENCH
+  --corner C``): the quadrants bench gives 0.55 to 1.99 mV of hysteresis over all five corners
+  and their supply and temperature extremes, with test_sign 4 everywhere. At ss_cold the
+  response bench releases FLAG to 0.08 % of VDD and rises in 1.10 ms at most, and FLAG stays at
+  0.81 % of VDD at power-up. With 10 mV of ripple FLAG rises once at ff_hot at 1 kHz and
+  100 kHz. The model at tt trips 0.20 dB from the transistors.
 
 Decision stage failures
 -----------------------
