@@ -163,13 +163,22 @@ BIAS_WIRES = [("IREF", "5f"), ("VBP", "20f"), ("VBN", "20f")]
 # The TY path is a T-switch: while TEST is low, MCL holds its midpoint MID at VDD, so MTN's
 # off current goes to VDD and MYN sits off with V_GS = -V(Y) and its body reversed as well.
 # A pfet in the TY path would leak at V_SG = 0 from MID (2 uA at ff 0.66 V 70 C), hence nfets only.
+# MSN's p-well is not tied to TESTB: at VDD it forward-biases into SIG and Y by VDD - VCM. A long
+# pfet stack feeds it instead, whose resistance caps that current at hot corners while the pA
+# that the junction draws when cold still leave the well near VDD.
 # The lvt nfet's halo makes L = 0.5 um conduct better at mid-rail than L = 0.15 um.
 TESTMUX = [
     fet("MINN", "nfet_01v8_lvt", 1, 0.15, 1, "TESTB", "TEST", "VSS", "VSS", "TEST inverter"),
     fet("MINP", "pfet_01v8_lvt", 2, 0.5, 1, "TESTB", "TEST", "VDD", "VDD",
         "TEST inverter, drives the SIG gate's p-well; L = 0.5 cuts its off current in test mode tenfold"),
-    fet("MSN", "nfet_01v8_lvt", 72, 0.5, 8, "SIG", "TESTB", "Y", "TESTB",
-        "DTMOS in its own p-well, W/L 144: 64 kohm with MSP at ss 0.54 V 0 C, 48 kohm at sf 0 C"),
+    fet("MSN", "nfet_01v8_lvt", 72, 0.5, 8, "SIG", "TESTB", "Y", "SWELL",
+        "p-well on SWELL, W/L 144: 65 kohm with MSP at ss 0.54 V 0 C, 55 kohm at sf 0 C"),
+    *series([f"MWU{i}" for i in range(24, 0, -1)], "pfet_01v8_lvt", 0.42, 20, 1, "TESTB", "TEST", "SWELL", "VDD",
+            {0: "SWELL pull-up, 24 of 0.42/20 in series, about 100 Mohm at ff 70 C: "
+                "the p-well passes 0.2 nA into SIG there instead of 32 nA"},
+            [f"SWELL{i}" for i in range(23, 0, -1)]),
+    fet("MWD", "nfet_01v8_lvt", 0.42, 1, 1, "SWELL", "TEST", "VSS", "VSS",
+        "empties SWELL in test mode, where the pull-up is off"),
     fet("MSP", "pfet_01v8_lvt", 72, 0.35, 8, "SIG", "TEST", "Y", "TEST",
         "DTMOS, carries most of the current at ss 0 C"),
     fet("MTN", "nfet_01v8_lvt", 144, 0.5, 16, "TY", "TEST", "MID", "TEST",
@@ -178,11 +187,11 @@ TESTMUX = [
         "Y side of the T-switch, same as MTN; off by -V(Y), leaks pA into Y"),
     fet("MCL", "pfet_01v8_lvt", 1, 1, 1, "MID", "TEST", "VDD", "VDD",
         "midpoint clamp, holds MID within 1 mV of VDD; L = 1 keeps its test-mode leak near 1 nA"),
-    pwell("DPWS", "TESTB", "VDD", 144, 48, "p-well of MSN, 12 x 12 um in the deep n-well"),
+    pwell("DPWS", "SWELL", "VDD", 144, 48, "p-well of MSN, 12 x 12 um in the deep n-well"),
     pwell("DPWT", "TEST", "VDD", 480, 104, "shared p-well of MTN and MYN, 12 x 40 um"),
     well("DNWS", "model__parasitic__diode_ps2dn", "VSS", "TEST", 121, 44,
          "n-well of MSP, 11 x 11 um, ps2dn for ps2nw"),
-    well("DNWV", "model__parasitic__diode_ps2dn", "VSS", "VDD", 40, 26, "n-well of MINP and MCL"),
+    well("DNWV", "model__parasitic__diode_ps2dn", "VSS", "VDD", 840, 170, "n-well of MINP, MCL and the MWU stack"),
     well("DDNT", "model__parasitic__diode_ps2dn", "VSS", "VDD", 1200, 160,
          "deep n-well around both p-wells"),
 ]
@@ -202,9 +211,9 @@ def stack(prefix, count, model, width, length, fingers, top, gate, bottom, body,
 
 COMPARATOR = [
     # signal and threshold pairs
-    fet("MSP", "nfet_01v8_lvt", 50, 10, 1, "DIODE", "SIGP", "SIGTAIL", "VSS",
-        "W/L 5: V_GS 0.29 V at ss 0 C leaves the tail and the drain 2U_T at SIGP = VDD - 0.18 V"),
-    fet("MSN", "nfet_01v8_lvt", 50, 10, 1, "FIRST", "SIGN", "SIGTAIL", "VSS", "same as MSP, 500 um2 each"),
+    fet("MSP", "nfet_01v8_lvt", 20, 20, 1, "DIODE", "SIGP", "SIGTAIL", "VSS",
+        "W/L 1: SIGTAIL halfway up DIODE's 0.15 V at sf 0.54 V 0 C, so neither pair nor tail is in triode"),
+    fet("MSN", "nfet_01v8_lvt", 20, 20, 1, "FIRST", "SIGN", "SIGTAIL", "VSS", "same as MSP, 400 um2 each"),
     *stack("MTS", 4, "nfet_01v8_lvt", 8, 4, 4, "SIGTAIL", "VBN", "VSS", "VSS", "SIGTAIL",
            "tail: 4 in series of 4 VBN unit fingers for 10 nA, 16 units because the tail ratio sets the gain ratio"),
     fet("MTR", "nfet_01v8_lvt", 400, 2, 4, "DIODE", "REF", "THRTAIL", "VSS",
@@ -223,22 +232,32 @@ COMPARATOR = [
            "replica DTMOS diode, 8 fingers at 2.5 nA: WELL sits 5 to 25 mV above the load drains"),
     *stack("MWS", 4, "nfet_01v8_lvt", 2, 4, 1, "WELL", "VBN", "VSS", "VSS", "WELLSINK",
            "four VBN units in series, 2.5 nA"),
+    well("DNWC", "model__parasitic__diode_ps2dn", "VSS", "WELL", 12000, 460,
+         "n-well of the load, MWR, M2D, M2F and M2R, about 1.5 times their 7920 um2 of gate, ps2dn for ps2nw"),
 
-    # hysteresis
-    fet("MHF", "nfet_01v8_lvt", 0.42, 4, 1, "FIRST", "STATEB", "STEER", "VSS", "OUT low: the sink holds FIRST low"),
-    fet("MHD", "nfet_01v8_lvt", 0.42, 4, 1, "DIODE", "STATE", "STEER", "VSS",
-        "OUT high: the sink pulls DIODE, so FIRST stays high"),
-    *stack("MHS", 5, "nfet_01v8_lvt", 0.5, 20, 1, "STEER", "VBN", "VSS", "VSS", "STEER",
-           "sink: five 0.5/20 in series, 1/100 of the VBN unit, about 0.1 nA"),
+    # decision stage
+    # M2D and M2F copy the first stage's load currents into a latch of nfet diodes (MDD, MDF) with a
+    # cross-coupled pair (MCD, MCF) of 15 against 14 unit fingers beside them. It flips where its input
+    # currents differ by beta = 15/14, which sets the hysteresis.
+    *stack("M2D", 2, "pfet_01v8_lvt", 32, 20, 16, "LATCHD", "DIODE", "VDD", "WELL", "COPYD",
+           "a copy of the diode, two of 16 fingers 2/20: its current keeps the latch quick"),
+    *stack("M2F", 2, "pfet_01v8_lvt", 32, 20, 16, "LATCHF", "FIRST", "VDD", "WELL", "COPYF", "same as M2D"),
+    fet("MDD", "nfet_01v8_lvt", 42, 4, 14, "LATCHD", "LATCHD", "VSS", "VSS",
+        "latch diode, fourteen unit fingers 3/4: 168 um2, small enough for the latch to settle in 0.5 ms"),
+    fet("MDF", "nfet_01v8_lvt", 42, 4, 14, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
+    fet("MCD", "nfet_01v8_lvt", 45, 4, 15, "LATCHD", "LATCHF", "VSS", "VSS",
+        "cross-coupled, fifteen unit fingers: beta = 15/14"),
+    fet("MCF", "nfet_01v8_lvt", 45, 4, 15, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
 
-    # second stage
-    *stack("M2D", 4, "pfet_01v8_lvt", 20, 20, 10, "MIRROR", "DIODE", "VDD", "WELL", "MIRRORHIGH",
-           "10 load fingers 20/20, four in series: 5/16 of the diode current, 1600 um2 for matching"),
-    *stack("M2F", 4, "pfet_01v8_lvt", 20, 20, 10, "SECOND", "FIRST", "VDD", "WELL", "SECONDHIGH",
-           "same as M2D: SECOND switches where FIRST crosses DIODE"),
-    *stack("MN2D", 4, "nfet_01v8_lvt", 8, 20, 1, "MIRROR", "MIRROR", "VSS", "VSS", "MIRRORLOW",
-           "mirror, four 8/20 in series each side, 640 um2 for matching"),
-    *stack("MN2F", 4, "nfet_01v8_lvt", 8, 20, 1, "SECOND", "MIRROR", "VSS", "VSS", "SECONDLOW", "same as MN2D"),
+    # read-out
+    # SECOND compares a copy of FIRST's load current with a copy of LATCHD's. Only the high side of
+    # the latch conducts, so MRD wins by two to one in the DIODE state and is off in the FIRST
+    # state. A pfet mirror here failed at fs 70 C, where its output leaked more at V_SG = 0 than
+    # MRD could sink.
+    *stack("M2R", 3, "pfet_01v8_lvt", 4, 20, 2, "SECOND", "FIRST", "VDD", "WELL", "COPYR",
+           "two load fingers 2/20, three in series: 1/12 of FIRST's diode current"),
+    fet("MRD", "nfet_01v8_lvt", 9, 4, 3, "SECOND", "LATCHD", "VSS", "VSS",
+        "three latch units: 0.2 of LATCHD's current pulls SECOND low when the DIODE side wins"),
     ("CSTART", "cap_mim_m3_1", "model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X", {"c0": "VDD", "c1": "SECOND"},
      "MIM 8 x 8 um to VDD: SECOND follows the supply ramp, so OUT starts low"),
 
@@ -253,8 +272,8 @@ COMPARATOR = [
     fet("MINN", "nfet_01v8_lvt", 2, 1, 1, "OUT", "STATEB", "VSS", "VSS", "strong, so OUT stays low while the supply ramps"),
 
     # bias-present detector
-    *stack("MBU", 8, "pfet_01v8_lvt", 0.42, 20, 1, "NOBIAS", "VSS", "VDD", "VDD", "NOBIASHIGH",
-           "pull-up, eight 0.42/20 in series: at most 8 nA at ff 0.66 V 70 C"),
+    *stack("MBU", 16, "pfet_01v8_lvt", 0.42, 20, 1, "NOBIAS", "VSS", "VDD", "VDD", "NOBIASHIGH",
+           "pull-up, sixteen 0.42/20 in series: about 4 nA at ff 0.66 V 70 C"),
     fet("MBD", "nfet_01v8_lvt", 8, 4, 4, "NOBIAS", "VBN", "VSS", "VSS",
         "four VBN units: 40 nA when biased, five times the pull-up, pA without VBN"),
     fet("MBF", "nfet_01v8_lvt", 1, 0.5, 1, "STATE", "NOBIAS", "VSS", "VSS",
@@ -263,7 +282,7 @@ COMPARATOR = [
 COMPARATOR_PORTS = [("VDD", "inout"), ("VSS", "inout"), ("SIGP", "in"), ("SIGN", "in"), ("THR", "in"),
                     ("REF", "in"), ("VBN", "in"), ("OUT", "out")]
 COMPARATOR_WIRES = [("DIODE", "5f"), ("FIRST", "5f"), ("SECOND", "3f"), ("STATE", "2f"), ("STATEB", "2f"),
-                    ("SIGTAIL", "2f"), ("THRTAIL", "2f"), ("STEER", "2f"), ("WELL", "10f"), ("MIRROR", "3f"),
+                    ("SIGTAIL", "2f"), ("THRTAIL", "2f"), ("WELL", "10f"), ("LATCHD", "3f"), ("LATCHF", "3f"),
                     ("NOBIAS", "2f")]
 
 # AVERAGER
