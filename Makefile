@@ -87,7 +87,7 @@ model: netlist $(VENV)/ready
 threshold: layout $(VENV)/ready
 	$(call need,$(SIGNOFF) ngspice openvaf kit)
 	$(SIGNOFF) sim signoff/powerdetect.toml model --corner tt --out build/signoff/threshold-model
-	# The rows judge the 4.0 mV setting, so away from it signoff sim reports misses and exits 1;
+	# The rows judge the 3.6 mV setting, so away from it signoff sim reports misses and exits 1;
 	# powerdetect.threshold reads only trip_typical and fails unless all three points are there.
 	$(SIGNOFF) sim signoff/powerdetect.toml trip --corner tt --at thr_offset=0.002,0.004,0.008 \
 	  --out build/signoff/threshold || echo "threshold: signoff sim exited $$?, reading its values.csv"

@@ -165,3 +165,97 @@ come from the schematic. The rows named in the last column run with the extracte
        current still sets the hysteresis
      - comparator block bench (ratio 0.75 to 0.77 at every process and extreme, at most 0.80 on
        80 mismatch samples); hysteresis rows at every corner and on 40 samples
+
+A review of the landed circuit at every corner, with operating points, short block benches and
+eleven whole-detector cases on the extracted core, found that parts of it worked by the kit's
+accidents rather than by their own ratios (V1 to V7), and a second reading of the corrected plan
+found P1 to P4. P2 belongs to the drawn top level and is not built yet. The figures before the fix
+are those of the review. The figures after it name their run in doc/design_notes.rst, and the
+rows in the last column run with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - M6 at L = 0.5 beside M4 at L = 1 and M3 at L = 3 beside M1 at L = 1 make the output
+       current the kit's: 12.0 nA per half at tt against 3.6 nA from the ratios, 72.4 nA at
+       fs 0.54 V 70 C, 0.194 uW at fs 0.66 V 70 C
+     - high
+     - Every ratio from identical units at L = 1: M3 four 80/1 in series, M6 sixty of M4's
+       12.5/1 fingers. The output current is 1.67 nA at tt against 1.26 nA from the ratios. At
+       ff and fs 70 C the pfet pair sits below its own zero-bias current, so M6's strength still
+       sets 10 to 15 nA there (listed in signoff/pending)
+     - power_corners and power_five_corners (0.1 uW at every corner and extreme); core block
+       bench (output current against the ratios)
+   * - V2
+     - The hysteresis came from a steered 0.1 nA sink, not from the cross-coupled load: 1.41 mV
+       at tt with it, 0.16 mV without it
+     - high
+     - A latch decision stage of nfet diodes with a cross-coupled pair of 15 against 14 units
+       behind the first stage's current-ratio gain. The steered sink is gone, so the load sets
+       all of the hysteresis. The C2 risk of load mismatch is held by the mismatch rows
+     - hysteresis, hysteresis_corners, hysteresis_mismatch_min and _max, model_hysteresis;
+       comparator block bench (hysteresis without steered current, 100 %); planted fault
+       latch_diodes_undersized
+   * - V3
+     - Half A's sink had 42 mV at X = 0 and 25 mV at X = -50 mV at sf 0.54 V 0 C, below 2U_T,
+       after the pfet pair was sped up for the stretch row
+     - medium
+     - The pfet pair runs at 1.25 nA and the nfet pair at 5 nA, which restores 2U_T on every
+       source and sink at X = +-50 mV. The stretch row model_flatness now prints its miss
+     - core_headroom (every corner and extreme) and core_headroom_corners
+   * - V4
+     - The datasheet's table labelled every figure "schematic", the model rows and the
+       extracted runs too
+     - medium
+     - The Netlist column is filled from the run's own decks, the model rows read "model". The
+       'tool:' row values_netlist_label stays
+     - datasheet table (tests/test_datasheet.py)
+   * - V5
+     - The schematic tt trip of the specification's row did not gate CI
+     - medium
+     - ``make test`` runs ``signoff sim signoff/powerdetect.toml trip --corner tt --schematic``
+       and fails on a miss
+     - CI
+   * - V6
+     - 10 mV peak of 100 kHz supply ripple at ff 0.66 V 70 C gave three rising FLAG edges at
+       the trip
+     - high
+     - The latch decision stage and a read-out that swings rail to rail in either state, so
+       the output inverter no longer sits on the ripple
+     - flag_edges_ripple and flag_high_ripple (1 kHz and 100 kHz, five corners)
+   * - V7
+     - The selected test gate's DTMOS p-well, forward-biased by VDD - VCM, passed 22 to 32 nA
+       into SIG at ff 0.66 V 70 C
+     - medium
+     - MSN's p-well has its own node, pulled up through 24 pfets of W/L 0.42/20 in series:
+       0.16 nA at ff 0.66 V 70 C, R_on 65 kohm at ss 0.54 V 0 C
+     - testmux block bench; power_corners; test_sign and trip_ty_rails
+   * - P1
+     - A first-stage gain from a pair's own g_m/g_ds cannot carry the hysteresis at a 2U_T
+       drain budget
+     - high
+     - First-stage gain from the diode load with its 0.75 cross-coupled pair, latch beta 15/14.
+       The pairs' drains reach 4U_T at ff 0.66 V 70 C but not at sf 0.54 V 0 C (signal pair
+       56 mV, listed in signoff/pending)
+     - comparator block bench at sf 0.54 V 0 C and ff 0.66 V 70 C; hysteresis rows
+   * - P3
+     - 0.1 uW at every corner fails at fs 0.66 V 70 C even after V1's fix (158 nA)
+     - high
+     - Budget branch by branch in the design notes (section Supply budget at the hot corners):
+       the core's output branches, the test gate's p-well (V7), the bias-present pull-up of
+       16 pfets in series, no crowbar current with FLAG high
+     - power_corners and power_five_corners
+   * - P4
+     - Equal lengths alone break the offset or the area and speed budgets
+     - medium
+     - M3 keeps its gate area as four series units at M1's length, M6 is parallel copies of
+       M4's unit. The GP speed trial and M7's log-diode check at ff and fs 70 C are in the
+       design notes
+     - trip_mismatch, trip_release_mismatch_sf; model_flatness printed
