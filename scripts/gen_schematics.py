@@ -222,42 +222,43 @@ COMPARATOR = [
     *stack("MTT", 4, "nfet_01v8_lvt", 8, 4, 4, "THRTAIL", "VBN", "VSS", "VSS", "THRTAIL", "same as the signal tail"),
 
     # load
-    *stack("MLD", 2, "pfet_01v8_lvt", 32, 20, 16, "DIODE", "DIODE", "VDD", "WELL", "DIODEMID",
-           "diode, two of 16 fingers 2/20: V_SD 0.35 V at ss 0.54 V 0 C, 4U_T at ff 70 C, 1280 um2"),
-    *stack("MLF", 2, "pfet_01v8_lvt", 32, 20, 16, "FIRST", "FIRST", "VDD", "WELL", "FIRSTMID", "same as MLD"),
-    *stack("MXD", 2, "pfet_01v8_lvt", 24, 20, 12, "DIODE", "FIRST", "VDD", "WELL", "CROSSDMID",
+    *stack("MLD", 2, "pfet_01v8_lvt", 16, 10, 16, "DIODE", "DIODE", "VDD", "WELL", "DIODEMID",
+           "diode, two of 16 fingers 1/10: the W/L of 2/20 at a quarter of its gate, so DIODE and FIRST "
+           "keep up with the averager at sf 0.54 V 0 C; 320 um2"),
+    *stack("MLF", 2, "pfet_01v8_lvt", 16, 10, 16, "FIRST", "FIRST", "VDD", "WELL", "FIRSTMID", "same as MLD"),
+    *stack("MXD", 2, "pfet_01v8_lvt", 12, 10, 12, "DIODE", "FIRST", "VDD", "WELL", "CROSSDMID",
            "cross-coupled, 12 fingers: 3/4 of the diode, so the pair stays clearly below latching"),
-    *stack("MXF", 2, "pfet_01v8_lvt", 24, 20, 12, "FIRST", "DIODE", "VDD", "WELL", "CROSSFMID", "same as MXD"),
-    *stack("MWR", 2, "pfet_01v8_lvt", 16, 20, 8, "WELL", "WELL", "VDD", "WELL", "WELLMID",
-           "replica DTMOS diode, 8 fingers at 2.5 nA: WELL sits 5 to 25 mV above the load drains"),
+    *stack("MXF", 2, "pfet_01v8_lvt", 12, 10, 12, "FIRST", "DIODE", "VDD", "WELL", "CROSSFMID", "same as MXD"),
+    *stack("MWR", 2, "pfet_01v8_lvt", 8, 10, 8, "WELL", "WELL", "VDD", "WELL", "WELLMID",
+           "replica DTMOS diode, 8 load fingers at 2.5 nA: the diode's current density, so WELL sits near DIODE"),
     *stack("MWS", 4, "nfet_01v8_lvt", 2, 4, 1, "WELL", "VBN", "VSS", "VSS", "WELLSINK",
            "four VBN units in series, 2.5 nA"),
-    well("DNWC", "model__parasitic__diode_ps2dn", "VSS", "WELL", 12000, 460,
-         "n-well of the load, MWR, M2D, M2F and M2R, about 1.5 times their 7920 um2 of gate, ps2dn for ps2nw"),
+    well("DNWC", "model__parasitic__diode_ps2dn", "VSS", "WELL", 3000, 230,
+         "n-well of the load, MWR, M2D, M2F and M2R, about 1.5 times their 1980 um2 of gate, ps2dn for ps2nw"),
 
     # decision stage
     # M2D and M2F copy the first stage's load currents into a latch of nfet diodes (MDD, MDF) with a
-    # cross-coupled pair (MCD, MCF) of 15 against 14 unit fingers beside them. It flips where its input
-    # currents differ by beta = 15/14, which sets the hysteresis.
-    *stack("M2D", 2, "pfet_01v8_lvt", 32, 20, 16, "LATCHD", "DIODE", "VDD", "WELL", "COPYD",
-           "a copy of the diode, two of 16 fingers 2/20: its current keeps the latch quick"),
-    *stack("M2F", 2, "pfet_01v8_lvt", 32, 20, 16, "LATCHF", "FIRST", "VDD", "WELL", "COPYF", "same as M2D"),
-    fet("MDD", "nfet_01v8_lvt", 42, 4, 14, "LATCHD", "LATCHD", "VSS", "VSS",
-        "latch diode, fourteen unit fingers 3/4: 168 um2, small enough for the latch to settle in 0.5 ms"),
-    fet("MDF", "nfet_01v8_lvt", 42, 4, 14, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
-    fet("MCD", "nfet_01v8_lvt", 45, 4, 15, "LATCHD", "LATCHF", "VSS", "VSS",
-        "cross-coupled, fifteen unit fingers: beta = 15/14"),
-    fet("MCF", "nfet_01v8_lvt", 45, 4, 15, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
+    # cross-coupled pair (MCD, MCF) of 11 against 10 unit fingers beside them. It flips where its input
+    # currents differ by beta = 11/10, which sets the hysteresis.
+    *stack("M2D", 2, "pfet_01v8_lvt", 16, 10, 16, "LATCHD", "DIODE", "VDD", "WELL", "COPYD",
+           "a copy of the diode, two of 16 fingers 1/10: its current keeps the latch quick"),
+    *stack("M2F", 2, "pfet_01v8_lvt", 16, 10, 16, "LATCHF", "FIRST", "VDD", "WELL", "COPYF", "same as M2D"),
+    fet("MDD", "nfet_01v8_lvt", 30, 2, 10, "LATCHD", "LATCHD", "VSS", "VSS",
+        "latch diode, ten unit fingers 3/2: 60 um2, so the latch flips within 0.2 ms at sf 0.54 V 0 C"),
+    fet("MDF", "nfet_01v8_lvt", 30, 2, 10, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
+    fet("MCD", "nfet_01v8_lvt", 33, 2, 11, "LATCHD", "LATCHF", "VSS", "VSS",
+        "cross-coupled, eleven unit fingers: beta = 11/10"),
+    fet("MCF", "nfet_01v8_lvt", 33, 2, 11, "LATCHF", "LATCHD", "VSS", "VSS", "same as MCD"),
 
     # read-out
     # SECOND compares a copy of FIRST's load current with a copy of LATCHD's. Only the high side of
-    # the latch conducts, so MRD wins by two to one in the DIODE state and is off in the FIRST
+    # the latch conducts, so MRD wins by about three to one in the DIODE state and is off in the FIRST
     # state. A pfet mirror here failed at fs 70 C, where its output leaked more at V_SG = 0 than
     # MRD could sink.
-    *stack("M2R", 3, "pfet_01v8_lvt", 4, 20, 2, "SECOND", "FIRST", "VDD", "WELL", "COPYR",
-           "two load fingers 2/20, three in series: 1/12 of FIRST's diode current"),
-    fet("MRD", "nfet_01v8_lvt", 9, 4, 3, "SECOND", "LATCHD", "VSS", "VSS",
-        "three latch units: 0.2 of LATCHD's current pulls SECOND low when the DIODE side wins"),
+    *stack("M2R", 3, "pfet_01v8_lvt", 2, 10, 2, "SECOND", "FIRST", "VDD", "WELL", "COPYR",
+           "two load fingers 1/10, three in series: 1/12 of FIRST's diode current"),
+    fet("MRD", "nfet_01v8_lvt", 9, 2, 3, "SECOND", "LATCHD", "VSS", "VSS",
+        "three latch units: 0.3 of LATCHD's current pulls SECOND low when the DIODE side wins"),
     ("CSTART", "cap_mim_m3_1", "model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X", {"c0": "VDD", "c1": "SECOND"},
      "MIM 8 x 8 um to VDD: SECOND follows the supply ramp, so OUT starts low"),
 
