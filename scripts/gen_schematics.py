@@ -244,7 +244,7 @@ COMPARATOR = [
            "a copy of the diode, two of 16 fingers 1/10: its current keeps the latch quick"),
     *stack("M2F", 2, "pfet_01v8_lvt", 16, 10, 16, "LATCHF", "FIRST", "VDD", "WELL", "COPYF", "same as M2D"),
     fet("MDD", "nfet_01v8_lvt", 30, 2, 10, "LATCHD", "LATCHD", "VSS", "VSS",
-        "latch diode, ten unit fingers 3/2: 60 um2, so the latch flips within 0.2 ms at sf 0.54 V 0 C"),
+        "latch diode, ten unit fingers 3/2: 60 um2, so the latch flips in time for FLAG to release at sf 0.54 V 0 C"),
     fet("MDF", "nfet_01v8_lvt", 30, 2, 10, "LATCHF", "LATCHF", "VSS", "VSS", "same as MDD"),
     fet("MCD", "nfet_01v8_lvt", 33, 2, 11, "LATCHD", "LATCHF", "VSS", "VSS",
         "cross-coupled, eleven unit fingers: beta = 11/10"),
