@@ -328,7 +328,9 @@ The first stage is unchanged in kind: two nfet pairs (SIGP, SIGN and REF, THR) i
 with a cross-coupled pair at 3/4 of them, so its gain is a current ratio. M2D and M2F, each a copy
 of the load diode, carry the two load currents into the decision stage, a latch of nfet diodes
 (MDD, MDF) with a cross-coupled pair (MCD, MCF) beside them. The four are built from one unit
-finger, W/L 3/4, fourteen per diode and fifteen per cross-coupled device, so beta = 15/14. The
+finger, W/L 3/2, ten per diode and eleven per cross-coupled device, so beta = 11/10 (3/4 units and
+15/14 until the section Release at the slow-pfet cold corners, whose figures replace those of the
+table below for the final sizes). The
 latch flips where the two copies differ by beta, at n U_T ln(beta) between DIODE and FIRST, which
 sets the hysteresis. SECOND compares a copy of FIRST's load current (M2R, 1/12 of the diode's)
 with 3/14 of LATCHD's current (MRD). Only the high side of the latch conducts, so MRD wins by
@@ -337,7 +339,7 @@ either way. STATE, STATEB, CSTART, the output inverter and the bias-present dete
 before. The steered sink (MHS, MHF, MHD) is removed, so every hysteresis figure below comes from
 the cross-coupled load alone.
 
-.. list-table:: Comparator block bench, schematic (``make block BENCH=comparator CORNER=.. VDD=.. TEMP=..``)
+.. list-table:: Comparator block bench with the 15/14 latch on 3/4 units and the load on 2/20 units, schematic (``make block BENCH=comparator CORNER=.. VDD=.. TEMP=..``)
    :header-rows: 1
 
    * - Corner
@@ -454,6 +456,54 @@ Decision stage failures
   --corner ss_cold --samples 40``, core extracted). With VCM 10 mV off mid-supply both trips stay
   in the window (40.9 to 47.5 mV). The mismatch row at sf 0.54 V 0 C (trip_release_mismatch_sf)
   was not rerun on the final latch.
+
+Release at the slow-pfet cold corners
+-------------------------------------
+
+- With the redrawn core and the 15/14 latch, the first whole run (``make test``, core extracted)
+  left FLAG high 2 to 3 ms after the input stepped back from 100 to 20 mV peak at ss 0.54 V and
+  0.66 V 0 C and at sf 0.54 V and 0.66 V 0 C (release_pct 100.1 to 101.6 %, rows flag_release
+  and flag_release_corners). Every other corner released below 0.2 %. The same decks run again
+  with a 14 ms stop showed FLAG falling 2.0 to 2.2 ms after the step, just inside the window.
+- Cause: three delays in series. The core's output current is 1.25 nA per half at ss and sf
+  0 C, so M7's log diode adds about 19 Mohm to the averager's 15 Mohm, and the averaged difference
+  decays from 11 to 12 mV to the release level with about 0.8 ms instead of 0.4 ms. The first
+  stage's load held about 3500 um2 of gate on DIODE and FIRST at 5 nA with the 0.75 cross-coupled
+  pair, so DIODE - FIRST lagged the averaged signal by about 0.3 ms. The 15/14 latch, with its
+  net regenerative conductance only 7 % of g_m, took another 0.5 ms to flip at sf 0.54 V 0 C.
+- We ran the sign-off run's own response and quadrants decks again by hand with changed
+  comparator netlists, core extracted, in signoff's ngspice mode (ngbehavior=hsa), at the
+  failing points. Each line is one attempt:
+
+  - THR - VCM at 3.8 and 4.0 mV: ss 0.54 V 0 C released at 4.0 mV, ss 0.66 V 0 C and sf 0.54 V
+    0 C did not at either setting, and 4.0 mV moves the tt trip to 55.7 mV.
+  - Core output current doubled (M3 at W/L 80 as two 160/1 in series, ``make block BENCH=core``,
+    schematic): M7's resistance halves at the cold corners, but the core draws 82.5 nA instead of
+    41.6 nA at fs 0.66 V 70 C, where the pfet pair sits at zero bias and M3 sets the current, so
+    the power row would fail. Not pursued.
+  - The first stage's load devices, M2D, M2F and M2R at half their length and width (the same
+    W/L on a quarter of the gate): ss 0.54 V and 0.66 V 0 C released (0.07 and 0.02 %), sf 0.54 V
+    0 C did not (100.9 %), and the rise at ss 0.54 V 0 C fell from 1.54 to 1.30 ms.
+  - That load with the latch at L = 2 (15/14): every failing point released (at most 0.002 %),
+    but the quadrants bench read 0.32 mV of hysteresis at ff_hot, below the 0.5 mV row. With
+    16/14 it read 1.26 mV at ff_hot and 2.61 mV at sf 0.54 V 0 C, and sf 0.54 V 0 C no longer
+    released. With 12/13, 11/12 and 10/11 (diode against cross-coupled units) ff_hot read 0.39,
+    0.59 and 0.84 mV, sf 0.54 V 0 C 1.21, 1.39 and 1.60 mV, and sf 0.54 V 0 C released in all
+    three (at most 0.013 %).
+  - The latch alone at L = 2 with 10/11, load unchanged, left sf 0.54 V 0 C and ss 0.66 V 0 C
+    high (100.5 and 102.0 %), so both changes are needed.
+
+- Fix: the first-stage load, the replica MWR, M2D, M2F and M2R on 1/10 units (the W/L of the 2/20
+  units on a quarter of the gate), and the latch on 3/2 units, ten diode against eleven
+  cross-coupled, beta = 11/10. The load's offset contribution grows with its smaller area, so the
+  40 mismatch samples at ss 0.54 V 0 C were run again on the changed netlist: the sign-off run's
+  own dc_trip decks of the 40 ss_cold samples and of 32 samples at sf 0.54 V 0 C, core extracted,
+  by hand as above. At ss 0.54 V 0 C all 40 have both DC trips in the window and release, with
+  trips of 18.9 to 48.3 mV and hysteresis of 0.84 to 2.26 mV. At sf 0.54 V 0 C all 32 do, with
+  trips of 18.4 to 50.4 mV and hysteresis of 0.96 to 2.93 mV. The lowest trips sit within 1 mV of
+  the window's 18 mV, against 31.9 mV with the 15/14 latch, because the smaller load adds offset
+  and the smaller hysteresis lifts the rising trip less. The whole sign-off run then judged the
+  final netlist (README, Results).
 
 Supply ripple
 -------------
