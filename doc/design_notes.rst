@@ -505,6 +505,51 @@ Release at the slow-pfet cold corners
   and the smaller hysteresis lifts the rising trip less. The whole sign-off run then judged the
   final netlist (README, Results).
 
+Supply budget at the hot corners (P3)
+-------------------------------------
+
+The power rows hold the whole detector to 0.1 uW at every corner and extreme, 152 nA at 0.66 V.
+The branches at 0.66 V and 70 C, from the block benches on the schematic (``make block
+BENCH=NAME CORNER=ff|fs VDD=0.66 TEMP=70``) with the final cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - ff 0.66 V 70 C (nA)
+     - fs 0.66 V 70 C (nA)
+   * - Reference current (IREF, through MREF)
+     - 10
+     - 10
+   * - VBN branch of pd_bias (MBP into MBN)
+     - 11.6
+     - 13.2
+   * - pd_mult_core: pair sources 2 x 5 nA and output branches
+     - 30.5 (output 10.3 per half)
+     - 41.6 (output 14.9 per half)
+   * - pd_comparator, FLAG low / high, bias-present pull-up included
+     - 41.0 / 41.4
+     - 44.3 / 44.8
+   * - pd_testmux in normal mode, SIG gate's p-well included
+     - 1.4
+     - 1.4
+   * - Sum
+     - 94.5 to 94.9
+     - 110.5 to 111.0
+
+- The landed design drew 294 nA (0.194 uW) at fs 0.66 V 70 C. The core's output branches took
+  145 nA of it and the SIG gate's forward-biased p-well 32 nA (sections Core ratios at one length
+  and Test gate p-well).
+- The bias-present pull-up is 16 pfets of W/L 0.42/20 in series, about half of the 6.6 to 7.5 nA
+  of the landed eight.
+- SECOND swings to a rail in both states, so the output inverter and the STATE inverters carry no
+  crowbar current with FLAG high: the comparator draws within 0.5 nA of the same current with
+  FLAG low and high.
+- The core's output branches are still the largest term that the reference does not set. At ff
+  and fs 70 C the pfet pair sits at zero bias, so the strengths of M3 and M6 set their current, not the ratios (section
+  Core ratios at one length). The whole detector's figure comes from the response bench in the
+  sign-off run (README, Results).
+
 Supply ripple
 -------------
 

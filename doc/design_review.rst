@@ -197,7 +197,7 @@ rows in the last column run with the extracted core.
      - The hysteresis came from a steered 0.1 nA sink, not from the cross-coupled load: 1.41 mV
        at tt with it, 0.16 mV without it
      - high
-     - A latch decision stage of nfet diodes with a cross-coupled pair of 15 against 14 units
+     - A latch decision stage of nfet diodes with a cross-coupled pair of 11 against 10 units
        behind the first stage's current-ratio gain. The steered sink is gone, so the load sets
        all of the hysteresis. The C2 risk of load mismatch is held by the mismatch rows
      - hysteresis, hysteresis_corners, hysteresis_mismatch_min and _max, model_hysteresis;
@@ -241,9 +241,9 @@ rows in the last column run with the extracted core.
      - A first-stage gain from a pair's own g_m/g_ds cannot carry the hysteresis at a 2U_T
        drain budget
      - high
-     - First-stage gain from the diode load with its 0.75 cross-coupled pair, latch beta 15/14.
+     - First-stage gain from the diode load with its 0.75 cross-coupled pair, latch beta 11/10.
        The pairs' drains reach 4U_T at ff 0.66 V 70 C but not at sf 0.54 V 0 C (signal pair
-       56 mV, listed in signoff/pending)
+       67 mV, threshold pair 57 mV, listed in signoff/pending)
      - comparator block bench at sf 0.54 V 0 C and ff 0.66 V 70 C; hysteresis rows
    * - P3
      - 0.1 uW at every corner fails at fs 0.66 V 70 C even after V1's fix (158 nA)
