@@ -505,6 +505,37 @@ Release at the slow-pfet cold corners
   and the smaller hysteresis lifts the rising trip less. The whole sign-off run then judged the
   final netlist (README, Results).
 
+- The planted fault that moves the model (tests/faults/latch_diodes_undersized.patch) had drawn the
+  latch diodes at ten fingers against fifteen. With the 11/10 latch we tried fewer diode fingers
+  on copies of the tree (``signoff sim signoff/powerdetect.toml model --corner tt,...``): at seven
+  (beta 11/7) the model bench found no trip and gave no figure at any corner, at nine (11/9) it
+  fitted 2.87 mV at tt, inside the row, and the cross-coupled pair at ten (beta 1) left the fit
+  without a start point. At eight (11/8) it fits 5.05 mV at tt, which the row catches; at
+  ss_cold that copy gave no figure.
+
+Reference absent with the latch decision stage
+----------------------------------------------
+
+- With the final latch (11/10 on 3/2 units), the late_bias bench leaves FLAG at VDD at tt, ff and
+  sf at 70 C, with the reference absent and after it arrives (``signoff run
+  signoff/powerdetect.toml``, core extracted, rows late_bias, late_bias_corners and
+  late_bias_open_pin, listed in signoff/pending). The 1 Gohm across the IREF pin, and with the
+  pin open the bias cell's own hot leakage, hold VBN near 190 mV, about 5 % of the bias. MBD then
+  sinks more than the 16-device pull-up, NOBIAS falls and MBF lets STATE go, while M2D and M2F
+  barely feed the latch (LATCHD 36 mV, LATCHF 62 mV at tt 0.54 V 70 C). MRD, at L = 2 twice as
+  strong as before for the same LATCHD, then pulls SECOND below the STATE inverter's threshold.
+- The 15/14 latch on 3/4 units, run on the same decks by hand, fails at sf 70 C (102.3 to
+  102.9 %) and with the pin open at ff_hot and sf_hot (100.0 to 100.6 %) as well, and passes at
+  tt and ff 70 C, where SECOND hovered at 0.32 V, just above the inverter's threshold. So neither
+  latch holds FLAG low on a starved bias by its own design.
+- Attempts on the final latch, each on the failing decks by hand (core extracted, signoff's
+  ngspice mode): MRD at two units instead of three passed tt and ff at 70 C but not sf_hot or
+  the open pin at ff_hot. MRD at two units with the pull-up back at eight devices held FLAG low
+  while the reference was absent, but FLAG rose once the reference arrived at ff_hot and sf_hot
+  with the pin open. The pull-up at eight devices alone failed at every one of the nine decks.
+- The fix belongs with the bias-present detector, whose release must sit near half the nominal
+  bias at every corner rather than at a few percent of it.
+
 Supply budget at the hot corners (P3)
 -------------------------------------
 

@@ -1,5 +1,10 @@
 # Corner and mismatch runs
 
+These runs were made with the previous core (M6 at L = 0.5, M3 at L = 3) and the previous
+comparator (steered hysteresis sink), and were not run again for the present circuit. The sign-off
+run in the README covers the present circuit at every corner and extreme and on 40 mismatch
+samples.
+
 The tables below are the output of `make corners` and `make mc`, copied unchanged from
 build/corners/table.md and build/mc/table.md. `make corners` runs ngspice on the leaves'
 schematics, the core's too; `make mc` runs `signoff sim` with the extracted core and the other
