@@ -505,13 +505,17 @@ Release at the slow-pfet cold corners
   and the smaller hysteresis lifts the rising trip less. The whole sign-off run then judged the
   final netlist (README, Results).
 
-- The planted fault that moves the model (tests/faults/latch_diodes_undersized.patch) had drawn the
+- The planted fault that moves the model (then tests/faults/latch_diodes_undersized.patch) had drawn the
   latch diodes at ten fingers against fifteen. With the 11/10 latch we tried fewer diode fingers
   on copies of the tree (``signoff sim signoff/powerdetect.toml model --corner tt,...``): at seven
   (beta 11/7) the model bench found no trip and gave no figure at any corner, at nine (11/9) it
   fitted 2.87 mV at tt, inside the row, and the cross-coupled pair at ten (beta 1) left the fit
-  without a start point. At eight (11/8) it fits 5.05 mV at tt, which the row catches; at
-  ss_cold that copy gave no figure.
+  without a start point. At eight (11/8) it fitted 5.05 mV at tt but gave no figure at three
+  corners, and the sign-off run's faults stage counts a row without figures as not caught. The
+  fault now draws the first stage's cross-coupled pair at fourteen fingers instead of twelve
+  (tests/faults/first_stage_cross_pair_oversized.patch), which roughly doubles the first stage's
+  gain. The model then fits 0.50 to 1.79 mV over the five corners, 0.497 mV at ff_hot, below the
+  row's 0.5 mV (``signoff sim signoff/powerdetect.toml model`` on a patched copy).
 
 Reference absent with the latch decision stage
 ----------------------------------------------

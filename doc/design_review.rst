@@ -202,7 +202,7 @@ rows in the last column run with the extracted core.
        all of the hysteresis. The C2 risk of load mismatch is held by the mismatch rows
      - hysteresis, hysteresis_corners, hysteresis_mismatch_min and _max, model_hysteresis;
        comparator block bench (hysteresis without steered current, 100 %); planted fault
-       latch_diodes_undersized. The D5 rows late_bias, late_bias_corners and late_bias_open_pin
+       first_stage_cross_pair_oversized. The D5 rows late_bias, late_bias_corners and late_bias_open_pin
        are missed at 70 C with this latch and listed in signoff/pending
    * - V3
      - Half A's sink had 42 mV at X = 0 and 25 mV at X = -50 mV at sf 0.54 V 0 C, below 2U_T,
