@@ -30,7 +30,8 @@ The figures below come from one `signoff run signoff/powerdetect.toml`, in which
 (pd_mult_core) is the netlist that Magic extracts from its drawn layout, with wire capacitance,
 and the other leaves are their schematics. The corners are the five of the lock: tt (0.60 V,
 27 C), ss_cold (0.54 V, 0 C), ff_hot (0.66 V, 70 C), sf_hot and fs_hot (0.54 V, 70 C), each also
-at 0.54 and 0.66 V and 0 and 70 C where the row says so.
+at 0.54 and 0.66 V and 0 and 70 C where the row says so. The run ends SIGNOFF OPEN: the three
+late_bias rows fail and are listed in signoff/pending with the reason.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -115,7 +116,7 @@ core, runs the Python tests (`make pytest`), then `signoff run signoff/powerdete
 extracted core) and the trip bench at tt on the schematic (`signoff sim signoff/powerdetect.toml
 trip --corner tt --schematic`, nine points, one to two minutes on two cores). It prints
 signoff/pending and fails if any of the three fails. The whole of CI (`.ci/run`, which calls `make
-test`) takes about 30 minutes on 8 cores. `make test SIGNOFF_JOBS=2` holds each
+test`) took 27 minutes on 8 cores in a fresh clone. `make test SIGNOFF_JOBS=2` holds each
 signoff command to two cores. Other targets:
 
 | Target | What it does |
