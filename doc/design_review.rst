@@ -151,7 +151,7 @@ come from the schematic. The rows named in the last column run with the extracte
      - With the reference absent after power-up and 20 mV peak applied, FLAG stays high for
        about 50 ms, a false wake-up on a chip whose reference starts late
      - medium
-     - CSTART holds the second stage's output low through the supply ramp. A bias-present
+     - CSTART holds the second stage's output low through a 10 us supply ramp. A bias-present
        detector (MBU, MBD) pulls STATE low through MBF while VBN is absent, so OUT stays low
        with no bias and while the bias ramps up
      - late_bias and late_bias_corners (reference 5 ms late, every corner and extreme);

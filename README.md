@@ -38,7 +38,7 @@ late_bias rows fail and are listed in signoff/pending with the reason.
 | Trip amplitude, tt | 40 to 60 mV peak | 53.4 mV | met |
 | Trip amplitude, every corner and extreme | 30 to 80 mV peak | 50.2 to 72.6 mV | met |
 | FLAG rise after a step to 100 mV peak | at most 2 ms | 0.28 to 1.13 ms | met |
-| FLAG with 20 mV peak from power-up | at most 10 % of VDD | at most 0.70 % | met |
+| FLAG with 20 mV peak, 2 ms after a 10 us supply ramp | at most 10 % of VDD | at most 0.70 % | met |
 | DC trip of 40 mismatch samples in 18 to 71 mV, ss 0.54 V 0 C | at least 38 of 40 | 40 of 40 | met |
 | Power, tt | at most 1.6 uW | 0.044 uW | met |
 | Product sign in test mode, every corner and extreme | 4 quadrants | 4 | met |
@@ -59,15 +59,15 @@ of it from the latch's cross-coupled pair; FLAG low again after the input steps 
 (at most 0.18 % of VDD); one rising FLAG edge with 10 mV peak of supply ripple at 1 kHz and
 100 kHz on steps to 60 and 80 mV peak at the five corners, FLAG high at the end of the 80 mV step
 (at least 98.9 % of VDD); the trip with VCM at VDD/2 within 10 mV (57.4 to 58.8 mV at ss_cold) and
-with TY at either rail in normal mode (53.4 to 72.6 mV, FLAG at most 0.71 % from power-up); and
-38 of 40 mismatch samples at sf 0.54 V 0 C with both DC trips in the window and FLAG released,
-exactly the 95 % that the row asks. The rows that hold FLAG low while the reference current is
-absent or late (late_bias, late_bias_corners, late_bias_open_pin) are missed at 70 C at tt, ff
-and sf, where FLAG reaches VDD, and are listed in signoff/pending with the stretch row and the
-plan's budgets that the circuit does not meet. The model rows come from the
-Verilog-A model (model/powerdetect.va), fitted at each corner to block runs with the extracted
-core; doc/datasheet.md describes it and gives its parameters.
-The open items are in signoff/pending, the design's failures and their fixes in
+with TY at either rail in normal mode (53.4 to 72.6 mV, FLAG at most 0.71 % of VDD in the 2 ms
+after a 10 us supply ramp); and 38 of 40 mismatch samples at sf 0.54 V 0 C with both DC trips in
+the window and FLAG released, exactly the 95 % that the row asks. The rows that hold FLAG low with
+20 mV peak applied while the reference current is absent or late (late_bias, late_bias_corners,
+late_bias_open_pin) are missed at 70 C at tt, ff and sf, where FLAG reaches VDD, and are listed in
+signoff/pending with the stretch row and the plan's budgets that the circuit does not meet. The
+model rows come from the Verilog-A model (model/powerdetect.va), fitted at each corner to block
+runs with the extracted core; doc/datasheet.md describes it and gives its parameters. The open
+items are in signoff/pending, the design's failures and their fixes in
 doc/design_notes.rst, and the review's findings with the rows that cover them in
 doc/design_review.rst.
 
@@ -97,7 +97,7 @@ from the previous core and comparator and not run again for the present circuit.
 | INP, INN | input | differential signal, common mode at VCM |
 | VCM | input | VDD/2 within 10 mV, the zero of THR and TY |
 | THR | input | trip threshold, V(THR) - V(VCM) = 3.6 mV for the 53 mV trip |
-| IREF | input | 10 nA drawn out of the pin. FLAG stays low while it is absent |
+| IREF | input | 10 nA drawn out of the pin. With 20 mV peak present, FLAG stays low while the reference is absent or late, except at 70 C at tt, ff and sf |
 | TEST | input | high selects test mode, where Y follows TY |
 | TY | input | tester's Y input; in normal mode any level from VSS to VDD |
 | FLAG | output | high while the mean square exceeds the threshold |

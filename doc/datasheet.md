@@ -18,8 +18,8 @@ with hysteresis compares the average with the THR pin. FLAG rises when a 5 kHz s
 - Untrimmed: 40 of 40 mismatch samples at ss 0.54 V 0 C trip between 18 and 71 mV DC
 - Test mode that measures the multiplier's gain K at X = Y = 40 mV on the tester from four
   threshold trips
-- FLAG held low while the reference current is absent, late or slow, except at 70 C at tt, ff
-  and sf (see What is not covered)
+- With 20 mV peak present, FLAG stays low while the reference is absent or late, except at 70 C
+  at tt, ff and sf (see What is not covered)
 - No clock and no feedback amplifier
 
 ## Block diagram
@@ -49,7 +49,7 @@ are plain lvt transistors with their bodies on the rails.
 | INP, INN | input | differential signal, common mode at VCM, from a 50 kohm source per side |
 | VCM | input | VDD/2 within 10 mV. It is the zero of THR and TY |
 | THR | input | trip threshold, V(THR) - V(VCM) = 3.6 mV for the 53 mV trip |
-| IREF | input | 10 nA drawn out of the pin. FLAG stays low while it is absent |
+| IREF | input | 10 nA drawn out of the pin. With 20 mV peak present, FLAG stays low while the reference is absent or late, except at 70 C at tt, ff and sf |
 | TEST | input | high selects test mode, where Y follows TY |
 | TY | input | tester's Y input. In normal mode any level from VSS to VDD |
 | FLAG | output | high while the mean square exceeds the threshold, drives 20 fF |
@@ -257,19 +257,25 @@ tt (parameter k above), so a tester limit on K must be set from the compressed v
 ## What is not covered
 
 - The detector holds no feedback amplifier and no self-biased block, so no stability or start-up
-  rows apply. The comparator's state at power-up is covered by the flag_quiet and late_bias rows.
+  rows apply. FLAG is valid only once VDD is within 0.54 to 0.66 V. On supply ramps of 1 ms and
+  longer with a signal present, FLAG was seen to follow VDD before the supply reached 0.54 V, so
+  the logic that reads it must ignore FLAG until the supply is good.
 - There is no clocked logic. The test-mode control is one static inverter inside pd_testmux, so no
   logic bench, reset test or digital flow applies.
 - ngspice devices are silent in transient, so no bench sees noise. The averager's .noise run
   (`make block BENCH=averager`, tt 0.60 V 27 C, schematic) gives 14.2 uV rms at AVGA from 10 Hz
-  to 100 kHz, the kT/C of 20 pF, a hundred times below the hysteresis, so FLAG cannot toggle on
-  it. The PDK's own res_xhigh_po card gives 0.175 uV there, because its body makes no noise in
-  ngspice (see Deviations from the PDK).
+  to 100 kHz, the kT/C of 20 pF. This is the averager's own noise. The noise of the core and the
+  comparator is not included. The PDK's own res_xhigh_po card gives 0.175 uV there, because its
+  body makes no noise in ngspice (see Deviations from the PDK).
 - Only the 3.6 mV THR setting and a 5 kHz input are covered by transistor rows.
-- FLAG is not held low while the reference current is absent or late at 70 C at tt, ff and sf:
-  the late_bias rows read up to 101.4 % of VDD there (listed in signoff/pending). The 1 Gohm
-  across the IREF pin, or the bias cell's hot leakage with the pin open, leave about 5 % of the
-  bias, which releases the bias-present detector while the comparator's latch is starved.
+- With 20 mV peak applied, FLAG is not held low while the reference current is absent or late
+  at 70 C at tt, ff and sf: the late_bias rows read up to 101.4 % of VDD there (listed in
+  signoff/pending). The 1 Gohm across the IREF pin, or the bias cell's hot leakage with the pin
+  open, leave about 5 % of the bias, which releases the bias-present detector while the
+  comparator's latch is starved. With a large input (100 mV peak) and the reference absent, FLAG
+  was seen to rise at fs from 50 to 70 C.
+- Mismatch is run at ss and sf 0.54 V 0 C only. At fs 70 C some mismatch samples were seen to
+  keep FLAG high after the input had gone.
 
 ## Deviations from the PDK
 
