@@ -115,9 +115,11 @@ core, runs the Python tests (`make pytest`), then `signoff run signoff/powerdete
 (the drawn core alone), `signoff run signoff/powerdetect.toml` (the whole detector with the
 extracted core) and the trip bench at tt on the schematic (`signoff sim signoff/powerdetect.toml
 trip --corner tt --schematic`, nine points, one to two minutes on two cores). It prints
-signoff/pending and fails if any of the three fails. The whole of CI (`.ci/run`, which calls `make
-test`) took 27 minutes on 8 cores in a fresh clone. `make test SIGNOFF_JOBS=2` holds each
-signoff command to two cores. Other targets:
+signoff/pending and fails if any of the three fails. The whole of CI (`.ci/run`, which calls
+`make test`) took 40 minutes of wall time and 17,460 CPU seconds on 8 cores in a fresh clone
+(`/usr/bin/time -v`), over the 20 minutes and 7,200 CPU seconds that CI is held to. The rows
+of the whole-detector sign-off run take 32 minutes of that and its planted faults 5. `make test
+SIGNOFF_JOBS=2` holds each signoff command to two cores. Other targets:
 
 | Target | What it does |
 |---|---|
